@@ -59,7 +59,7 @@ proc near {value expected share} {
 
 # KNOWN ANSWERS
 test pulse-1 {a positive kick gives its error, residue and overshoot} -body {
-    set figures [pulse::judge [pulse::read_table [pulse_table up.dat 0.2e-6]] v(on)]
+    set figures [pulse::judge [table::load [pulse_table up.dat 0.2e-6]] v(on)]
     list [near [dict get $figures on_value] 2e-6 1e-6] \
         [near [dict get $figures on_error_pct] [expr {100 * 0.1 * exp(-4)}] 0.02] \
         [near [dict get $figures off_residue_pct] [expr {100 * exp(-8)}] 0.05] \
@@ -67,7 +67,7 @@ test pulse-1 {a positive kick gives its error, residue and overshoot} -body {
 } -result {1 1 1 1}
 
 test pulse-2 {a negative kick is an error but no overshoot} -body {
-    set figures [pulse::judge [pulse::read_table [pulse_table down.dat -0.2e-6]] v(on)]
+    set figures [pulse::judge [table::load [pulse_table down.dat -0.2e-6]] v(on)]
     list [near [dict get $figures on_error_pct] [expr {100 * 0.1 * exp(-4)}] 0.02] \
         [expr {[dict get $figures overshoot_fc] < 1e-6}]
 } -result {1 1}
@@ -80,14 +80,14 @@ test pulse-3 {area above a reference counts only the part above} -body {
 } -result {2.0 2.0 2.0}
 
 test pulse-4 {the other select's turn-on ends the residue window} -body {
-    set alone [pulse::judge [pulse::read_table [pulse_table alone.dat 0.0]] v(on)]
-    set paired [pulse::judge [pulse::read_table [pulse_table paired.dat 0.0 1]] v(on)]
+    set alone [pulse::judge [table::load [pulse_table alone.dat 0.0]] v(on)]
+    set paired [pulse::judge [table::load [pulse_table paired.dat 0.0 1]] v(on)]
     near [dict get $paired off_residue_pct] [dict get $alone off_residue_pct] 1e-6
 } -result 1
 
 test pulse-5 {the other select gets its own on value from its first pulse} -body {
     # on_b is never held for 1 us, so it can't be judged
-    pulse::judge [pulse::read_table [pulse_table paired.dat 0.0 1]] v(on_b)
+    pulse::judge [table::load [pulse_table paired.dat 0.0 1]] v(on_b)
 } -returnCodes error -match glob -result {*less than 1 us*}
 
 # WORST OF SEVERAL TABLES
@@ -108,17 +108,17 @@ test worst-2 {pulse figures print one line per table and select} -body {
 
 # BAD INPUT
 test bad-1 {a missing table fails} -body {
-    pulse::read_table [file join [temporaryDirectory] nothing.dat]
+    table::load [file join [temporaryDirectory] nothing.dat]
 } -returnCodes error -match glob -result {no table at *}
 
 test bad-2 {a garbled row fails} -body {
     set path [makeFile "time isource v(on)\n0 1e-6 1.2\n1e-9 abc 1.2\n2e-9 1e-6 0" garbled.dat]
-    pulse::read_table $path
+    table::load $path
 } -returnCodes error -match glob -result {*holds 'abc', not a number}
 
 test bad-3 {a short row fails} -body {
     set path [makeFile "time isource v(on)\n0 1e-6 1.2\n1e-9 1e-6\n2e-9 1e-6 0" short.dat]
-    pulse::read_table $path
+    table::load $path
 } -returnCodes error -match glob -result {*has 2 values, not 3}
 
 test bad-4 {a table without a select column fails} -body {
@@ -127,12 +127,12 @@ test bad-4 {a table without a select column fails} -body {
 } -returnCodes error -match glob -result {*has no select column}
 
 test bad-5 {a hold shorter than 1 us fails} -body {
-    pulse::judge [pulse::read_table [pulse_table brief.dat 0.0 0 0.5e-6]] v(on)
+    pulse::judge [table::load [pulse_table brief.dat 0.0 0 0.5e-6]] v(on)
 } -returnCodes error -match glob -result {*less than 1 us}
 
 test bad-6 {a table without the current column fails} -body {
     set path [makeFile "time v(on)\n0 1.2\n1e-9 0\n2e-9 1.2" nocurrent.dat]
-    pulse::judge [pulse::read_table $path] v(on)
+    pulse::judge [table::load $path] v(on)
 } -returnCodes error -match glob -result {table has no column 'isource'}
 
 test bad-7 {main fails on an unknown mode} -body {

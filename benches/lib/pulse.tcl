@@ -12,6 +12,8 @@
 # A window that ends at a switching edge stops 0.2 ns before the select
 # crosses mid-supply, because the cell starts to switch while its input is
 # still ramping. That charge belongs to the next edge, not to the settling.
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval pulse {
     variable settle 8e-9        ;# judging starts this long after an edge
     variable edge 0.2e-9        ;# guard before the next edge
@@ -24,96 +26,10 @@ namespace eval pulse {
 }
 
 # TABLE READING
-proc pulse::read_table {path} {
-    if {[file pathtype $path] ne "absolute" && [info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) $path]
-    }
-    if {![file readable $path]} {
-        error "no table at $path"
-    }
-    set stream [open $path]
-    set lines [split [string trim [read $stream]] "\n"]
-    close $stream
-    if {[llength $lines] < 3} {
-        error "table $path has fewer than two rows"
-    }
-    set names [string tolower [string trim [lindex $lines 0]]]
-    if {[lindex $names 0] ne "time"} {
-        error "table $path does not start with a time column"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set number 1
-    set last -1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [string trim $line]
-        if {[llength $values] != [llength $names]} {
-            error "line $number of $path has [llength $values] values, not [llength $names]"
-        }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} {
-                error "line $number of $path holds '$value', not a number"
-            }
-            dict lappend columns $name $value
-        }
-        set time [lindex $values 0]
-        if {$time < $last} {
-            error "line $number of $path goes back in time"
-        }
-        set last $time
-    }
-    return $columns
-}
 
-proc pulse::column {table name} {
-    if {![dict exists $table $name]} {
-        error "table has no column '$name'"
-    }
-    return [dict get $table $name]
-}
 
 # WAVEFORM HELPERS
-# times where a signal crosses the threshold upwards (rise) or downwards
-# (fall), interpolated between rows
-proc pulse::crossings {times values threshold direction} {
-    set result {}
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set up [expr {$previous < $threshold && $value >= $threshold}]
-        set down [expr {$previous >= $threshold && $value < $threshold}]
-        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-            set share [expr {($threshold - $previous) / double($value - $previous)}]
-            lappend result [expr {$previous_time + $share * ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    return $result
-}
 
-proc pulse::value_at {times values when} {
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    if {$when < $previous_time} {
-        error "no sample at [format %.4g $when] s"
-    }
-    foreach time $times value $values {
-        if {$time >= $when} {
-            if {$time == $previous_time} {
-                return $value
-            }
-            set share [expr {($when - $previous_time) / double($time - $previous_time)}]
-            return [expr {$previous + $share * ($value - $previous)}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    error "no sample at [format %.4g $when] s"
-}
 
 # The waveform between two times as {time value} pairs, with both ends
 # interpolated, so that every figure sees exactly its window.
@@ -121,13 +37,13 @@ proc pulse::window {times values from to} {
     if {$to <= $from} {
         error "empty window from [format %.4g $from] to [format %.4g $to] s"
     }
-    set points [list $from [value_at $times $values $from]]
+    set points [list $from [table::value_at $times $values $from]]
     foreach time $times value $values {
         if {$time > $from && $time < $to} {
             lappend points $time $value
         }
     }
-    lappend points $to [value_at $times $values $to]
+    lappend points $to [table::value_at $times $values $to]
     return $points
 }
 
@@ -185,8 +101,8 @@ proc pulse::intervals {times select} {
         error "select input never rises"
     }
     set threshold [expr {0.5 * $top}]
-    set rises [crossings $times $select $threshold rise]
-    set falls [crossings $times $select $threshold fall]
+    set rises [table::crossings $times $select $threshold rise]
+    set falls [table::crossings $times $select $threshold fall]
     if {[lindex $select 0] >= $threshold} {
         set rises [linsert $rises 0 [lindex $times 0]]
     }
@@ -215,9 +131,9 @@ proc pulse::judge {table name} {
     variable hold_least
     variable on_window
     variable on_gap
-    set times [column $table time]
-    set current [column $table isource]
-    set own [intervals $times [column $table $name]]
+    set times [table::column $table time]
+    set current [table::column $table isource]
+    set own [intervals $times [table::column $table $name]]
     if {[llength $own] < 2} {
         error "$name has no pulse after its hold"
     }
@@ -233,7 +149,7 @@ proc pulse::judge {table name} {
     lassign [lindex $own end] on off
     set next [lindex $times end]
     foreach select [dict keys $table v(on*)] {
-        foreach interval [intervals $times [column $table $select]] {
+        foreach interval [intervals $times [table::column $table $select]] {
             set rise [lindex $interval 0]
             if {$rise > $off && $rise < $next} {
                 set next $rise
@@ -264,7 +180,7 @@ proc pulse::pulse_figures {paths} {
     }
     set worst [dict create on_error_pct 0.0 off_residue_pct 0.0 overshoot_fc 0.0]
     foreach path $paths {
-        set table [read_table $path]
+        set table [table::load $path]
         set selects [dict keys $table v(on*)]
         if {[llength $selects] == 0} {
             error "table $path has no select column"
@@ -328,19 +244,19 @@ proc pulse::settled_after {times values from} {
 }
 
 proc pulse::wake_figures {path} {
-    set table [read_table $path]
-    set times [column $table time]
-    set pd [column $table v(pd)]
+    set table [table::load $path]
+    set times [table::column $table time]
+    set pd [table::column $table v(pd)]
     set top 0.0
     foreach value $pd {
         set top [expr {max($top, $value)}]
     }
-    set release [lindex [crossings $times $pd [expr {0.5 * $top}] fall] 0]
+    set release [lindex [table::crossings $times $pd [expr {0.5 * $top}] fall] 0]
     if {$release eq ""} {
         error "pd never falls"
     }
-    set ip [settled_after $times [column $table ip] $release]
-    set in [settled_after $times [column $table in] $release]
+    set ip [settled_after $times [table::column $table ip] $release]
+    set in [settled_after $times [table::column $table in] $release]
     return [expr {1e6 * (max($ip, $in) - $release)}]
 }
 
