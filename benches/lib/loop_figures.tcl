@@ -1,0 +1,129 @@
+# Figures of a whole-loop run, from the wrdata table that the loop deck writes.
+#
+#   tclsh benches/lib/loop_figures.tcl TABLE FIN_HZ
+#
+# Columns used: time, valid, code1, code0, up, fin, run.
+
+source [file join [file dirname [info script]] table.tcl]
+
+namespace eval loop_figures {
+    variable clock_hz 84e6
+    variable first_event 9
+    variable last_event 40
+    variable threshold 0.6
+}
+
+# CODES
+# The n-th valid pulse carries the code of the n-th Carry event. The code is
+# read in the middle of the pulse, where both code bits have settled.
+proc loop_figures::codes {table} {
+    variable clock_hz
+    variable threshold
+    set times [table::column $table time]
+    set valid [table::column $table valid]
+    set high [table::column $table code1]
+    set low [table::column $table code0]
+    set codes {}
+    foreach rise [table::crossings $times $valid $threshold rise] {
+        set when [expr {$rise + 0.5 / $clock_hz}]
+        set code 0
+        if {[table::value_at $times $high $when] >= $threshold} {
+            incr code 2
+        }
+        if {[table::value_at $times $low $when] >= $threshold} {
+            incr code 1
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc loop_figures::mean_code {codes} {
+    variable first_event
+    variable last_event
+    if {[llength $codes] < $last_event} {
+        error "only [llength $codes] Carry events, $last_event needed"
+    }
+    set window [lrange $codes [expr {$first_event - 1}] [expr {$last_event - 1}]]
+    return [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+}
+
+proc loop_figures::expected_code {fin_hz} {
+    variable clock_hz
+    if {![string is double -strict $fin_hz] || $fin_hz <= 0} {
+        error "input frequency '$fin_hz' is not a positive number"
+    }
+    return [expr {$clock_hz / $fin_hz - 7.0}]
+}
+
+# FIRST PACKET
+# After release the first input edge must turn I_p on and the first Carry must
+# turn it off, so up rises within a clock of that edge and stays high 2 to 5 clocks.
+# Returns 1 for that polarity and -1 otherwise, and the pulse length in clocks.
+proc loop_figures::first_packet {table} {
+    variable clock_hz
+    variable threshold
+    set times [table::column $table time]
+    set release [lindex [table::crossings $times [table::column $table run] $threshold rise] 0]
+    if {$release eq ""} {
+        error "run never rises"
+    }
+    set edge ""
+    foreach time [table::crossings $times [table::column $table fin] $threshold rise] {
+        if {$time > $release} {
+            set edge $time
+            break
+        }
+    }
+    if {$edge eq ""} {
+        error "no input edge after release"
+    }
+    set on ""
+    foreach time [table::crossings $times [table::column $table up] $threshold rise] {
+        if {$time > $release} {
+            set on $time
+            break
+        }
+    }
+    if {$on eq ""} {
+        error "up never rises after release"
+    }
+    set off ""
+    foreach time [table::crossings $times [table::column $table up] $threshold fall] {
+        if {$time > $on} {
+            set off $time
+            break
+        }
+    }
+    if {$off eq ""} {
+        error "up never falls after release"
+    }
+    set clocks [expr {($off - $on) * $clock_hz}]
+    set lag [expr {($on - $edge) * $clock_hz}]
+    set polarity [expr {($lag > -0.1 && $lag < 1.0 && $clocks >= 2.0 && $clocks <= 5.0) ? 1 : -1}]
+    return [list $polarity $clocks]
+}
+
+proc loop_figures::main {path fin_hz} {
+    set table [table::load $path]
+    set codes [codes $table]
+    set mean [mean_code $codes]
+    set error [expr {abs($mean - [expected_code $fin_hz])}]
+    lassign [first_packet $table] polarity clocks
+    puts "carry_events = [llength $codes]"
+    puts "mean_code = [format %.4f $mean]"
+    puts "code_error = [format %.4f $error]"
+    puts "first_packet_polarity = $polarity"
+    puts "first_packet_clocks = [format %.3f $clocks]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh loop_figures.tcl TABLE FIN_HZ"
+        exit 2
+    }
+    if {[catch {loop_figures::main {*}$argv} message]} {
+        puts stderr "loop_figures: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Installs the Debian packages that the build and tests use, where missing,
+# and checks for the tools that come with the machine image.
+set -euo pipefail
+
+need=()
+for package in tcl tcllib make g++; do
+    dpkg -s "$package" >/dev/null 2>&1 || need+=("$package")
+done
+if [ ${#need[@]} -gt 0 ]; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq "${need[@]}"
+fi
+
+missing=0
+for tool in ngspice verilator iverilog vvp signoff tclsh; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is not installed" >&2
+        missing=1
+    fi
+done
+if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
+    echo "setup: the IHP SG13G2 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
+    missing=1
+fi
+exit $missing
