@@ -2,7 +2,7 @@ GROFT whole loop with a 10 MHz input
 .param fin_hz=10e6 fin_delay=3.1n
 .include $ROOT/benches/include/loop.sp
 
-.tran 0.25n 7.0u 0 5n
+.tran 0.25n 6.7u 0 5n
 .control
 save v(valid) v(code1) v(code0) v(run) v(fin) v(x1.up) v(x1.vlo) v(x1.vmid) v(x1.vhi) v(x1.vsum) i(Vdd)
 set xtrtol=7
@@ -22,7 +22,7 @@ echo "vhi_release_mv = $&vhi_release_mv"
 
 * SUPPLY CURRENT
 * from release to the end, with the loop running
-meas tran idd_avg avg i(Vdd) from=$&t_release to=7.0u
+meas tran idd_avg avg i(Vdd) from=$&t_release to=6.7u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 

@@ -2,7 +2,7 @@ GROFT whole loop with a 9 MHz input
 .param fin_hz=9e6 fin_delay=3.3n
 .include $ROOT/benches/include/loop.sp
 
-.tran 0.25n 7.6u 0 5n
+.tran 0.25n 7.3u 0 5n
 .control
 save v(valid) v(code1) v(code0) v(run) v(fin) v(x1.up) v(x1.vlo) v(x1.vmid) v(x1.vhi) v(x1.vsum) i(Vdd)
 set xtrtol=7
