@@ -62,46 +62,26 @@ proc loop_figures::expected_code {fin_hz} {
 # Returns 1 for that polarity and -1 otherwise, and the pulse length in clocks.
 proc loop_figures::first_packet {table} {
     variable clock_hz
-    variable threshold
-    set times [table::column $table time]
-    set release [lindex [table::crossings $times [table::column $table run] $threshold rise] 0]
-    if {$release eq ""} {
-        error "run never rises"
-    }
-    set edge ""
-    foreach time [table::crossings $times [table::column $table fin] $threshold rise] {
-        if {$time > $release} {
-            set edge $time
-            break
-        }
-    }
-    if {$edge eq ""} {
-        error "no input edge after release"
-    }
-    set on ""
-    foreach time [table::crossings $times [table::column $table up] $threshold rise] {
-        if {$time > $release} {
-            set on $time
-            break
-        }
-    }
-    if {$on eq ""} {
-        error "up never rises after release"
-    }
-    set off ""
-    foreach time [table::crossings $times [table::column $table up] $threshold fall] {
-        if {$time > $on} {
-            set off $time
-            break
-        }
-    }
-    if {$off eq ""} {
-        error "up never falls after release"
-    }
+    set release [first_crossing $table run rise 0.0 "run never rises"]
+    set edge [first_crossing $table fin rise $release "no input edge after release"]
+    set on [first_crossing $table up rise $release "up never rises after release"]
+    set off [first_crossing $table up fall $on "up never falls after release"]
     set clocks [expr {($off - $on) * $clock_hz}]
     set lag [expr {($on - $edge) * $clock_hz}]
     set polarity [expr {($lag > -0.1 && $lag < 1.0 && $clocks >= 2.0 && $clocks <= 5.0) ? 1 : -1}]
     return [list $polarity $clocks]
+}
+
+# the first crossing of a column after a time, or the given error
+proc loop_figures::first_crossing {table name direction after message} {
+    variable threshold
+    set times [table::column $table time]
+    foreach time [table::crossings $times [table::column $table $name] $threshold $direction] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    error $message
 }
 
 proc loop_figures::main {path fin_hz} {
