@@ -45,8 +45,8 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - R7
      - Comparator kickback of 6 to 14 fC shifts a tap with 2 pF of decoupling by up to 14 mV.
      - moderate
-     - Each tap carries about 0.67 pF, a third of the summing capacitor, so that ``vsum`` and the tap move together.
-     - ``comparator`` and ``comparator_offset`` with the real loads.
+     - Each tap carries about 0.67 pF, a third of the summing capacitor, so that ``vsum`` and the tap move together. On transistors this did not hold: with three comparators on ``vsum`` the ``vhi`` comparator needed 1.6 to 2.1 mV of overdrive to decide correctly. Each comparator input now has 10 kOhm of rppd onto a local 0.3 pF MIM capacitor, which brought the systematic trip points to 0.08 to 0.19 mV. The filters shift the thresholds while ``vsum`` ramps (about -2.4 mV for ``vhi`` at tt), which the model must take.
+     - ``comparator`` and ``comparator_offset`` with the real loads, every corner.
    * - R8
      - At the slow corner (k = 0.099) the SNR floor is about 80 dB, with 19% of input phases below it.
      - serious
