@@ -20,9 +20,31 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 ## Results
 
-Every figure below comes from `signoff run signoff/groft.toml` in CI on the schematic netlists (transistors with junction areas and estimated wire loads). No layout exists yet, so no figure is from an extracted layout, and no figure is from a model.
+Figures from one run of `bash .ci/run` in a fresh clone (8 cores), `signoff run signoff/groft.toml`, on the schematic netlists: transistors with junction areas and estimated wire loads, the loop logic in d_cosim. No layout exists yet, so no figure comes from an extracted layout, and none comes from the model, which does not exist yet.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | 0.630 | 0.688 | 0.646 |
+| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | 0.071 | 0.111 | 0.230 |
+| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | 0.005 | 0.020 | 0.041 |
+| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | 0.061 | 0.025 | 0.188 |
+| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | 0.052 | 0.042 | 0.122 |
+| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | 0.013 | 0.051 | 0.022 |
+| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | 0.076 | 0.044 | 0.155 |
+| comparator_delay | `comparator.delay_ns` | 3 ns | 0.718 | 1.322 | 0.546 |
+| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | 3.81 | | |
+| supply_current | `loop_10mhz.idd_ua` | 250 uA | 70.9 | | |
+| powerdown_current | `powerdown.ipd_ua` at 125 C | 5 uA | 0.409 | 0.098 | 1.698 |
+| loop_typical | `loop_10mhz.code_error` | 0.2 code | 0.025 | | |
+| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | 0.021 | 0.010 | 0.052 |
+| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | 0.011 | 0.020 | 0.011 |
+| model_agree_9mhz, model_agree_11mhz | `loop_*.model_error` | 0.15 code | not measured (no model) | | |
+| snr | `model.snr_db` | 80 dB | not measured (no model) | | |
+| logic_bench, logic_reset, flow rows | | | not built | | |
+
+An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The loop benches also print the mean code, the first packet's polarity and length in clocks, and the taps at release. Every loop run started with the right polarity (I_p from the first input edge to the first Carry, 2.5 to 3.6 clocks). At release the taps depend on which tap `vsum` was preset to: at the same corner, `vlo` lay 7 mV (tt) and 17 mV (slow_cold) higher in the 9 MHz run, preset to `vlo`, than in the 11 MHz run, preset to `vhi`. That points to a few hundred nA flowing through the closed preset switch, which is listed in `signoff/pending`. The comparator offset was measured on the `vhi` comparator. What is not met or not built is listed in `signoff/pending`.
+
+Not run yet: the corner crossings of each block, mismatch of the `vlo` and `vmid` comparators, `.noise` of any block, any extracted netlist, the model, the logic's flow, and transistor benches of a start-phase sweep and of a restart during an I_n pulse. The Icarus test of the logic (`make test`) covers the start-phase sweep, a stopped input and a restart on the logic alone.
 
 ## Running it
 
@@ -35,7 +57,7 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `signoff` is a tool that the project needs; it comes with the machine image. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. While designing, `signoff sim signoff/groft.toml BENCH --corner tt` runs one bench.
 
-CI_TIME
+CI took 2920 s (49 minutes) on 8 cores in a fresh clone with an empty HOME, against an aim of 30 minutes. The seven whole-loop runs set that time: they run side by side, and the longest (9 MHz at slow_cold) took about 44 minutes. `loop_10mhz` runs at tt only, because both of its rows are held at the typical corner; the 9 and 11 MHz loop benches run at every corner.
 
 ## Departures from the architecture
 
