@@ -5,6 +5,7 @@ GROFT gating with the loop logic levels from bench sources
 .param tclk={1/84e6} tedge=100p
 .param t_pd_off=20n t_run={4.5*tclk} t_pd_on=0.7u
 .csparam vmid={vdd/2}
+.include $ROOT/cells/gating.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -4,6 +4,7 @@ GROFT gating driven by the loop logic through d_cosim
 .param fin_hz=10.5e6 fin_delay=3.7n tclk={1/84e6}
 .param t_pd_off=60n t_pd_on=3.1u
 .csparam vmid={vdd/2}
+.include $ROOT/cells/gating.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
