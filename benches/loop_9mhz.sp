@@ -1,31 +1,8 @@
 GROFT whole loop with a 9 MHz input
+* benches/lib/loop_bench.tcl adds gating, as transistors or as its twin
 .param fin_hz=9e6 fin_delay=3.3n
 .include $ROOT/benches/include/loop.sp
 
 .tran 0.25n 7.3u 0 5n
-.control
-save v(valid) v(code1) v(code0) v(run) v(fin) v(x1.up) v(x1.vlo) v(x1.vmid) v(x1.vhi) v(x1.vsum) i(Vdd)
-set xtrtol=7
-run
-
-* TAPS AT RELEASE
-meas tran t_release when v(run)=0.6 rise=1
-meas tran vlo_release find v(x1.vlo) when v(run)=0.6 rise=1
-meas tran vmid_release find v(x1.vmid) when v(run)=0.6 rise=1
-meas tran vhi_release find v(x1.vhi) when v(run)=0.6 rise=1
-let vlo_release_mv = vlo_release*1e3
-let vmid_release_mv = vmid_release*1e3
-let vhi_release_mv = vhi_release*1e3
-echo "vlo_release_mv = $&vlo_release_mv"
-echo "vmid_release_mv = $&vmid_release_mv"
-echo "vhi_release_mv = $&vhi_release_mv"
-
-* CODES
-* loop_figures.tcl reads the table for the mean code and the first packet
-let up = v(x1.up)
-linearize valid code1 code0 up fin run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat valid code1 code0 up fin run
-.endc
+.include $ROOT/benches/include/loop_control.sp
 .end

@@ -1,0 +1,8 @@
+GROFT whole loop with a 10.5 MHz input
+* benches/lib/loop_bench.tcl adds gating, as transistors or as its twin
+.param fin_hz=10.5e6 fin_delay=3.3n
+.include $ROOT/benches/include/loop.sp
+
+.tran 0.25n 6.6u 0 5n
+.include $ROOT/benches/include/loop_control.sp
+.end

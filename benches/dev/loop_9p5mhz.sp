@@ -1,0 +1,8 @@
+GROFT whole loop with a 9.5 MHz input
+* benches/lib/loop_bench.tcl adds gating, as transistors or as its twin
+.param fin_hz=9.5e6 fin_delay=3.3n
+.include $ROOT/benches/include/loop.sp
+
+.tran 0.25n 7.3u 0 5n
+.include $ROOT/benches/include/loop_control.sp
+.end

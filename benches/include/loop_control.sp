@@ -1,0 +1,30 @@
+* LOOP RUN
+* The run and the figures that every whole-loop deck shares. The deck gives
+* the input, the stop time and the .tran line.
+.control
+save v(valid) v(code1) v(code0) v(run) v(fin) v(x1.up) v(x1.strobe) v(x1.vlo) v(x1.vmid) v(x1.vhi) v(x1.vsum) i(Vdd)
+set xtrtol=7
+run
+
+* TAPS AT RELEASE
+meas tran t_release when v(run)=0.6 rise=1
+meas tran vlo_release find v(x1.vlo) when v(run)=0.6 rise=1
+meas tran vmid_release find v(x1.vmid) when v(run)=0.6 rise=1
+meas tran vhi_release find v(x1.vhi) when v(run)=0.6 rise=1
+let vlo_release_mv = vlo_release*1e3
+let vmid_release_mv = vmid_release*1e3
+let vhi_release_mv = vhi_release*1e3
+echo "vlo_release_mv = $&vlo_release_mv"
+echo "vmid_release_mv = $&vmid_release_mv"
+echo "vhi_release_mv = $&vhi_release_mv"
+
+* CODES
+* loop_figures.tcl reads the table for the mean code and the first packet
+let up = v(x1.up)
+let strobe = v(x1.strobe)
+let vsum = v(x1.vsum)
+linearize valid code1 code0 up fin run strobe vsum
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat valid code1 code0 up fin run strobe vsum
+.endc

@@ -17,6 +17,8 @@ Gating turns the levels of the loop logic into the edges that set charge. It hol
 
 ## Structure
 
+The block is written as two subcircuits under one parent. `gating_drive` holds the cells that make the edges seen by the core (the `fin` receiver, the XOR that makes `up`, the ORs that make `dn_a` and `dn_b`, and the strobe gate with its buffer). `gating_sequential` holds everything else: the clock receiver, the resets, the clock gate, the flip-flops and latches, and the gates in front of them. The loop runs at 9 and 11 MHz replace `gating_sequential` by its twin (`doc/twin.md`).
+
 - Receivers. `clk` and `fin` each enter a NOR2 with `pd`. The clock passes a second NOR2 with `pd`, so the internal clock is low in power-down, and the input passes an inverter.
 - Clock gate. An `lgcp_1` enabled by `run` feeds a `buf_2` that drives the internal clock (`gclk`). `run` changes on a falling edge, while the gate latch is open.
 - Resets. `rst_n` = `run` and not `pd` clears FF_in, FF_carry, the sample flop and every I_n flip-flop and latch. The `xin` monitor is cleared by `pd` alone.
@@ -26,7 +28,7 @@ Gating turns the levels of the loop logic into the edges that set charge. It hol
 
 ## Figures
 
-The `gating` bench drives the logic levels from bench sources through kit cells, with Carry events on clocks 8 and 12 of every 12 (N alternates between 4 and 8) and a 14 MHz input. Delays run from the bench clock or input crossing half the supply to the output crossing half the supply. Clock counts run from the bench clock edge at Carry. The power-down figures are taken 0.1 to 0.2 us after `pd` rises, with clock and input still running.
+The development bench `benches/dev/gating.sp` (`make gating-cost`) drives the logic levels from bench sources through kit cells, with Carry events on clocks 8 and 12 of every 12 (N alternates between 4 and 8) and a 14 MHz input. Delays run from the bench clock or input crossing half the supply to the output crossing half the supply. Clock counts run from the bench clock edge at Carry. The power-down figures are taken 0.1 to 0.2 us after `pd` rises, with clock and input still running.
 
 | Figure | Meaning | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -54,4 +56,4 @@ The cosim deck also shows that the 192-clock wait is not cheap, because the rece
 
 ## Logic through d_cosim
 
-`tests/cases/cosim_gating.sp` runs the loop logic from `build/cosim/groft_loop_cosim.so` (`make cosim`) into gating, with `q` fixed at code 1 and a 10.5 MHz input, which is exactly 8 clocks, so the open loop keeps N = 8 in step with the input. Levels leave d_cosim through `dac_bridge` and kit buffers, and `clk`, `pd`, `xin` and `q` enter it through `adc_bridge`, every delay set to 10 to 100 ps. It is a deck for `signoff sim` (it names the library through `$ROOT`). At slow_cold the release came at 2.42 us, the third and fourth Carry events after it took halves b and a, and the charge edges landed on the same clock edges as in the `gating` bench (I_p off 1.03 ns and I_n on 1.00 ns after the Carry clock, I_n off at 3.580 clocks, strobe at 0.567 and 1.067 clocks). The first Carry fell 2.65 clocks after its input edge.
+`tests/cases/cosim_gating.sp` runs the loop logic from `build/cosim/groft_loop_cosim.so` (`make cosim`) into gating, with `q` fixed at code 1 and a 10.5 MHz input, which is exactly 8 clocks, so the open loop keeps N = 8 in step with the input. Levels leave d_cosim through `dac_bridge` and kit buffers, and `clk`, `pd`, `xin` and `q` enter it through `adc_bridge`, every delay set to 10 to 100 ps. It is a deck for `signoff sim` (it names the library through `$ROOT`). At slow_cold the release came at 2.42 us, the third and fourth Carry events after it took halves b and a, and the charge edges landed on the same clock edges as in the development bench (I_p off 1.03 ns and I_n on 1.00 ns after the Carry clock, I_n off at 3.580 clocks, strobe at 0.567 and 1.067 clocks). The first Carry fell 2.65 clocks after its input edge.
