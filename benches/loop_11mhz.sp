@@ -4,5 +4,6 @@ GROFT whole loop with an 11 MHz input
 .include $ROOT/benches/include/loop.sp
 
 .tran 0.25n 6.4u 0 5n
-.include $ROOT/benches/include/loop_control.sp
+.include $ROOT/benches/include/loop_run.sp
+.include $ROOT/benches/include/loop_table.sp
 .end

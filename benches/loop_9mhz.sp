@@ -4,5 +4,6 @@ GROFT whole loop with a 9 MHz input
 .include $ROOT/benches/include/loop.sp
 
 .tran 0.25n 7.3u 0 5n
-.include $ROOT/benches/include/loop_control.sp
+.include $ROOT/benches/include/loop_run.sp
+.include $ROOT/benches/include/loop_table.sp
 .end

@@ -1,6 +1,7 @@
 * LOOP RUN
-* The run and the figures that every whole-loop deck shares. The deck gives
-* the input, the stop time and the .tran line.
+* The run and the taps at release, which every whole-loop deck shares. The
+* deck gives the input and the .tran line, and ends with loop_table.sp, after
+* any figures of its own: linearize there makes a new current plot.
 .control
 save v(valid) v(code1) v(code0) v(run) v(fin) v(x1.up) v(x1.strobe) v(x1.vlo) v(x1.vmid) v(x1.vhi) v(x1.vsum) i(Vdd)
 set xtrtol=7
@@ -17,14 +18,4 @@ let vhi_release_mv = vhi_release*1e3
 echo "vlo_release_mv = $&vlo_release_mv"
 echo "vmid_release_mv = $&vmid_release_mv"
 echo "vhi_release_mv = $&vhi_release_mv"
-
-* CODES
-* loop_figures.tcl reads the table for the mean code and the first packet
-let up = v(x1.up)
-let strobe = v(x1.strobe)
-let vsum = v(x1.vsum)
-linearize valid code1 code0 up fin run strobe vsum
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat valid code1 code0 up fin run strobe vsum
 .endc
