@@ -787,12 +787,12 @@ test levels-2 {dn_en holds for three clocks and half toggles at each Carry} -bod
 
 test levels-3 {pd, run, the input and the stop time} -body {
     set levels [delay_pattern]
-    set fin [lindex [regexp -inline {pulse\((.*)\)} [source_line $levels Vfin]] 1]
+    set fin [lrange [regexp -inline {fin_hz=(\S+) fin_delay=(\S+)} $levels] 1 2]
     set times [lrange [regexp -inline {t_stop=(\S+) t_pd_on=(\S+)} $levels] 1 2]
     list [steps [source_line $levels Vpd]] [steps [source_line $levels Vrun]] \
-        [lmap value [lreplace $fin 0 1] {format %.3f [expr {[string map {n e-9} $value] * 1e9}]}] \
+        [format %.3f [expr {[lindex $fin 0] / 1e6}]] [format %.3f [expr {[lindex $fin 1] * 1e9}]] \
         [lmap value $times {format %.3f [expr {$value * 1e9}]}]
-} -result {{1 20.00 0 340.00 1} {0 53.77 1 340.00 0} {55.452 1.000 1.000 34.714 71.429} {350.000 340.000}}
+} -result {{1 20.00 0 340.00 1} {0 53.77 1 340.00 0} 14.000 55.452 {350.000 340.000}}
 
 test levels-4 {every source has 100 ps edges in rising time order} -body {
     set levels [delay_pattern]

@@ -1,15 +1,12 @@
 * GATING EDGES
-* gating driven by the levels in levels.sp, written by the bench script with
-* the clock, the input and pd, and loaded as in the macro
+* gating driven by the levels in levels.sp, which the bench script writes
+* with the input frequency and pd, and loaded as in the macro
 
-* SUPPLIES
+* SUPPLIES, CLOCK AND INPUT
 Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
+.include $ROOT/benches/include/bench_supply.sp
 
-* CLOCK, INPUT AND POWER-DOWN
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5/84e6-100p} {1/84e6})
-Rclk clk_src clk 50
-Rfin fin_src fin 1k
+* POWER-DOWN
 Rpd pd_src pd 1k
 
 * LOGIC DRIVERS

@@ -29,7 +29,8 @@ namespace eval twin {
 
 # LEVELS
 # The loop logic's levels for a list of Carry clocks, as PWL sources that the
-# gating edges deck drives through 500 ohm. The logic changes its levels at the
+# gating edges deck drives through 500 ohm, with the input's frequency and
+# delay for its source. The logic changes its levels at the
 # falling edge half a clock before Carry and its bridges add 200 ps. Each Carry
 # holds carry_en and sample_en for one clock and dn_en for three, and toggles
 # half. pd falls at 20 ns and rises at pd_on, when the logic drops every level.
@@ -64,8 +65,7 @@ proc twin::levels {carries fin_hz fin_delay pd_on stop} {
 
     set lines {}
     lappend lines ".param t_stop=$stop t_pd_on=$pd_on"
-    lappend lines [format "Vfin fin_src 0 pulse(0 {vdd} %g 1n 1n %g %g)" \
-        $fin_delay [expr {0.5 / $fin_hz - 1e-9}] [expr {1.0 / $fin_hz}]]
+    lappend lines ".param fin_hz=$fin_hz fin_delay=$fin_delay"
     lappend lines [pwl Vpd pd_src [list {0 1} {20e-9 0} [list $pd_on 1]] $edge]
     lappend lines [pwl Vrun run_src [list {0 0} [list $run_on 1] [list $pd_on 0]] $edge]
     foreach {name node} {Vcarry carry_src Vsample sample_src} {
