@@ -108,13 +108,7 @@ proc pulse::intervals {times select} {
     }
     set result {}
     foreach rise $rises {
-        set fall ""
-        foreach candidate $falls {
-            if {$candidate > $rise} {
-                set fall $candidate
-                break
-            }
-        }
+        set fall [table::first_after $falls $rise]
         if {$fall ne ""} {
             lappend result [list $rise $fall]
         }

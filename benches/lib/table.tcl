@@ -95,3 +95,13 @@ proc table::value_at {times values when} {
     }
     error "no sample at [format %.4g $when] s"
 }
+
+# the first of the sorted times after the given one, or "" where none is
+proc table::first_after {times after} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return ""
+}

@@ -306,13 +306,7 @@ proc twin::edge_time {times values at direction vdd} {
     set first [table::crossings $window_times $window_values [expr {$direction eq "rise" ? $low : $high}] $direction]
     set last [table::crossings $window_times $window_values [expr {$direction eq "rise" ? $high : $low}] $direction]
     set from [latest $first $at]
-    set to ""
-    foreach time $last {
-        if {$time >= $at} {
-            set to $time
-            break
-        }
-    }
+    set to [table::first_after $last $at]
     if {$from eq "" || $to eq ""} {
         error "the edge at $at s does not pass 20 and 80% of the supply within 2 ns"
     }
@@ -537,13 +531,7 @@ proc twin::half_select {table vdd} {
             error "$on never turns on"
         }
         foreach rise $rises {
-            set fall ""
-            foreach time $falls {
-                if {$time > $rise} {
-                    set fall $time
-                    break
-                }
-            }
+            set fall [table::first_after $falls $rise]
             if {$fall eq ""} {
                 error "$on turns on at $rise s and never off"
             }
@@ -563,41 +551,26 @@ proc twin::half_select {table vdd} {
 # settled on its rail, within 20% of it, since the last crossing.
 proc twin::glitches {times values vdd shortest} {
     set low [expr {0.2 * $vdd}]
-    set high [expr {0.8 * $vdd}]
     set middle [expr {0.5 * $vdd}]
     set count 0
     set state [expr {[lindex $values 0] >= $middle}]
     set settled 0
     set left_rail 0
     foreach value $values {
-        if {$state == 0} {
-            if {$value >= $middle} {
-                set state 1
-                set settled 0
-                set left_rail 0
-            } elseif {$value < $low} {
-                if {$left_rail} {
-                    incr count
-                }
-                set settled 1
-                set left_rail 0
-            } elseif {$settled} {
-                set left_rail 1
+        # distance from the rail that the column sits on
+        set level [expr {$state ? $vdd - $value : $value}]
+        if {($state == 0 && $value >= $middle) || ($state == 1 && $value < $middle)} {
+            set state [expr {!$state}]
+            set settled 0
+            set left_rail 0
+        } elseif {$level < $low} {
+            if {$left_rail} {
+                incr count
             }
-        } else {
-            if {$value < $middle} {
-                set state 0
-                set settled 0
-                set left_rail 0
-            } elseif {$value > $high} {
-                if {$left_rail} {
-                    incr count
-                }
-                set settled 1
-                set left_rail 0
-            } elseif {$settled} {
-                set left_rail 1
-            }
+            set settled 1
+            set left_rail 0
+        } elseif {$settled} {
+            set left_rail 1
         }
     }
     set edges [lsort -real [concat \
