@@ -50,11 +50,12 @@ twin-10mhz: cosim
 	$(SIGNOFF) sim benches/dev/twin.toml twin_10mhz --corner tt
 
 loop-sweep: $(addprefix build/sweep/,$(addsuffix .log,$(SWEEP)))
-	@grep -H "code_error\|carry_events\|first_packet_polarity" $^
+	@grep -H "carry_events\|mean_code\|code_error\|first_packet" $^
 
 build/sweep/%.log: cosim
 	mkdir -p build/sweep
 	$(SIGNOFF) sim benches/dev/twin.toml $* --corner slow_cold > $@.part 2>&1 || (tail -5 $@.part; false)
+	grep -h "carry_events\|mean_code\|code_error\|first_packet" build/signoff/twin.sim.$*/spec/$*/slow_cold/command.log >> $@.part
 	mv $@.part $@
 
 # TESTS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V6 and V7 came from a review of the first-cut design and from a loop run. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,39 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - serious
      - Every I_n flip-flop is cleared asynchronously while ``run`` is low, and the preset switches are driven straight from the logic's levels.
      - Icarus logic test (restart). A transistor bench that loses lock during an I_n pulse is not yet built.
+   * - X1
+     - With the twin in every loop run, no row would hold the main function with ``gating`` as transistors, and a glitch of its cells could reach no row.
+     - serious
+     - ``loop_10mhz``, held at typical alone, keeps every cell of ``gating`` as transistors. Only ``loop_9mhz`` and ``loop_11mhz``, which hold tracking at every corner, take the twin.
+     - ``loop_typical`` on transistors; ``gating_glitches`` and ``gating_half_select`` on the transistor cells at every corner.
+   * - X2
+     - The supply-current row would lose ``gating`` and its clock tree, about 35 uA.
+     - serious
+     - As X1: ``supply_current`` comes from ``loop_10mhz``. ``powerdown`` also keeps ``gating`` as transistors.
+     - ``supply_current`` and ``powerdown_current``.
+   * - X3
+     - A bound on the largest edge error passes a constant bias, which adds up at every Carry, and replaced cells take their input load off the kept cells.
+     - serious
+     - The ``gating`` bench holds the mean signed edge difference of every kind of edge within 20 ps and the largest within 100 ps, a kit inverter loads each net for every replaced input pin, and the 10 MHz comparison prints the ``vsum`` difference at each strobe.
+     - ``twin_edge_mean`` and ``twin_edge_largest`` at every corner; ``make twin-10mhz``, recorded in ``doc/twin.md``.
+   * - X4
+     - A committed delay table would part the loop's delays from the block simulations at its corner.
+     - serious
+     - Each twin run is a command bench that first runs ``gating`` as transistors at its own corner for 0.35 us and takes the delays and edge times from that run.
+     - The logs of ``loop_9mhz``, ``loop_11mhz`` and ``gating``, which print the delays that they used.
+   * - X5
+     - The CPU estimate of a twin run assumed fewer timepoints without showing it.
+     - moderate
+     - A twin run at slow_cold was timed before the rest was built on it, and the README keeps a CI budget per bench with the wall time on 8 and on 2 cores.
+     - The CI budget in the README.
+   * - V6
+     - The three loop decks repeated the same ``.control`` body line by line, so a change to the saved nodes or the table could reach one deck and miss another.
+     - moderate
+     - The decks share ``benches/include/loop_run.sp`` (the run and the taps at release) and ``benches/include/loop_table.sp`` (the table for the figures). ``loop_10mhz`` measures the supply current between the two.
+     - ``loop_9mhz``, ``loop_10mhz`` and ``loop_11mhz``, and the development decks of ``make loop-sweep``.
+   * - V7
+     - A loop run at 10.8 MHz and slow_cold stopped 94 ns after release with "Timestep too small ... cause unrecorded", during a falling input edge, and one at 10.5 MHz stopped the same way 0.58 us after release. On the linear input ramp the step grew to 0.4 ns across the switching point of the ``fin`` receiver. Newton then diverged through FF_in until its PSP devices returned NaN, and every retry started from that NaN. Any loop row could have stopped the same way after a change to the netlist.
+     - serious
+     - The input source is the same trapezoid as a PWL with a breakpoint every 0.25 ns along each edge (``benches/include/bench_supply.sp``). No accuracy setting changed. The 9 MHz slow_cold run gave the same figures with and without it.
+     - ``make -j6 loop-sweep``: 9.5, 10.5 and 10.8 MHz at slow_cold, with ``gating`` as transistors and as the twin, recorded in ``doc/twin.md``.
+

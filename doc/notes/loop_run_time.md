@@ -30,3 +30,19 @@ With reltol at 1e-3 and gear, the full runs stopped with "timestep too small": a
 | reltol 1e-3, trtol 7, trap, rshunt | runs through | 148 |
 
 The trapezoidal setting also ran the 9 MHz slow_cold run through (mean code 2.375), but it stopped the 10 MHz tt run at 1.15 us, and in the 11 MHz fast_hot run the logic never released although the input kept toggling. The same 11 MHz fast_hot netlist with gear and reltol 1e-4 released at 2.45 us. We therefore dropped the trapezoidal method and the relaxed reltol. The loop benches keep the configuration's gear and reltol of 1e-4, and set only `rshunt=1e12`, `set xtrtol=7` and a largest step of 5 ns. The bench's logic drivers became resistors in place of kit buffers, which saved 32 devices.
+
+## With the gating twin
+
+The 9 MHz run at slow_cold with the twin took 13.5 minutes on one core while six other runs shared the machine: 2.5 minutes for the delay run of `gating` (then 0.35 us long) and 11 minutes for the loop, against the 10 minutes aimed at. We split the loop run at release by running the same deck to 2.4 us and to 3.4 us:
+
+| Part | Timepoints per clock | Rejected | CPU s per simulated us |
+|---|---|---|---|
+| the wait, 0 to 2.4 us | 52 | 16% | 50 |
+| after release, 2.4 to 3.4 us | 99 | 21% | 125 |
+
+The wait costs what a probe of the analog blocks alone with the bench clock on one inverter cost, so the clock edges set it. After release each Carry adds its switching, the three comparators, and the logic's and the twin's bridge ramps. Two changes did not help enough to keep:
+
+- A larger d_cosim output delay for the twin (50 ps in place of 10 ps), so that its outputs never truncate a step, gave the same timepoints.
+- Feeding the strobe gate `gclk` only while `sample` is high, so that the twin's `gclk` ramps stop between Carry events, saved 9% of the run to 3.4 us but would have moved the strobe gate's input away from the real waveform.
+
+The delay run is now 0.21 us long, which takes about 1.5 minutes at slow_cold with its twin pass.
