@@ -45,4 +45,4 @@ The wait costs what a probe of the analog blocks alone with the bench clock on o
 - A larger d_cosim output delay for the twin (50 ps in place of 10 ps), so that its outputs never truncate a step, gave the same timepoints.
 - Feeding the strobe gate `gclk` only while `sample` is high, so that the twin's `gclk` ramps stop between Carry events, saved 9% of the run to 3.4 us but would have moved the strobe gate's input away from the real waveform.
 
-The delay run is now 0.21 us long, which takes about 1.5 minutes at slow_cold with its twin pass.
+The delay run is now 0.21 us long. In the 2-core CI run (commit d64aa21, one core for each bench) the 9 MHz twin bench at slow_cold took 10.8 minutes: 73 s for the delay run with its twin pass and 9.6 minutes for the loop.
