@@ -30,10 +30,10 @@ namespace eval twin {
 # LEVELS
 # The loop logic's levels for a list of Carry clocks, as PWL sources that the
 # gating edges deck drives through 500 ohm, with the input's frequency and
-# delay for its source. The logic changes its levels at the
-# falling edge half a clock before Carry and its bridges add 200 ps. Each Carry
-# holds carry_en and sample_en for one clock and dn_en for three, and toggles
-# half. pd falls at 20 ns and rises at pd_on, when the logic drops every level.
+# delay for its source. The logic changes its levels at the falling edge half
+# a clock before Carry and its bridges add 200 ps. Each Carry holds carry_en
+# and sample_en for one clock and dn_en for three, and toggles half. pd falls
+# at 20 ns and rises at pd_on, when the logic drops every level.
 proc twin::levels {carries fin_hz fin_delay pd_on stop} {
     variable clock_hz
     set period [expr {1.0 / $clock_hz}]
