@@ -61,7 +61,7 @@ proc gating_bench::main {} {
     # TRANSISTOR CELLS
     set times [table::column $cells time]
     set count 0
-    foreach node {up dn_a dn_b strobe xin} {
+    foreach node $twin::compared {
         incr count [twin::glitches $times [table::column $cells [twin::column_name $cells $node]] $vdd $shortest]
     }
     puts "glitches = $count"

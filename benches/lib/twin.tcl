@@ -441,10 +441,8 @@ proc twin::compare {cells copy vdd {until Inf}} {
     set result [dict create]
     foreach node $compared {
         foreach direction {rise fall} {
-            set cell_edges [before $until [table::crossings [table::column $cells time] \
-                [table::column $cells [column_name $cells $node]] [expr {$vdd / 2}] $direction]]
-            set twin_edges [before $until [table::crossings [table::column $copy time] \
-                [table::column $copy [column_name $copy $node]] [expr {$vdd / 2}] $direction]]
+            set cell_edges [edges $cells $node $vdd $direction $until]
+            set twin_edges [edges $copy $node $vdd $direction $until]
             if {[llength $cell_edges] != [llength $twin_edges]} {
                 error "$node has [llength $cell_edges] $direction edges as transistors and [llength $twin_edges] as the twin"
             }
@@ -455,22 +453,30 @@ proc twin::compare {cells copy vdd {until Inf}} {
             foreach cell $cell_edges copy_edge $twin_edges {
                 lappend differences [expr {$copy_edge - $cell}]
             }
-            set largest [lindex $differences 0]
-            foreach difference $differences {
-                if {abs($difference) > abs($largest)} {
-                    set largest $difference
-                }
-            }
             dict set result $node $direction mean [mean $differences]
-            dict set result $node $direction largest $largest
+            dict set result $node $direction largest [farthest $differences]
             dict set result $node $direction count [llength $differences]
         }
     }
     return $result
 }
 
-proc twin::before {until times} {
+# half-supply crossings of a net in one direction, before the given time
+proc twin::edges {table node vdd direction until} {
+    set times [table::crossings [table::column $table time] \
+        [table::column $table [column_name $table $node]] [expr {$vdd / 2}] $direction]
     lmap time $times {expr {$time < $until ? $time : [continue]}}
+}
+
+# the value farthest from zero, the first of equals
+proc twin::farthest {values} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
 }
 
 # The kind of edge whose figure lies farthest from zero, and that figure,

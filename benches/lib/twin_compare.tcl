@@ -69,16 +69,12 @@ proc twin_compare::main {deck fin_hz} {
     set count [expr {$first == 0 ? $events : $first}]
     set differences [differences [strobe_values $table(transistors) $vdd] [strobe_values $table(twin) $vdd] $count]
     set index 0
-    set largest 0.0
     foreach difference $differences {
         incr index
         puts [format "strobe %2d: code %d %d, vsum difference %+.3f mV" $index \
             [lindex $codes_cells [expr {$index - 1}]] [lindex $codes_copy [expr {$index - 1}]] [expr {$difference * 1e3}]]
-        if {abs($difference) > abs($largest)} {
-            set largest $difference
-        }
     }
-    puts [format "vsum_difference_largest_mv = %.3f" [expr {$largest * 1e3}]]
+    puts [format "vsum_difference_largest_mv = %.3f" [expr {[twin::farthest $differences] * 1e3}]]
     puts [format "vsum_difference_last_mv = %.3f" [expr {[lindex $differences end] * 1e3}]]
 }
 
