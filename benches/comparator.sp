@@ -1,4 +1,4 @@
-Comparator decision delay at 1 mV overdrive, three comparators on the ladder
+Comparator decision delay at 1 mV overdrive, the three comparators of the core on the ladder
 
 .param tclk=11.905n                     ; 84 MHz
 .param tgap={8*tclk}                    ; one strobe every 8 clocks
@@ -8,7 +8,6 @@ Comparator decision delay at 1 mV overdrive, three comparators on the ladder
 
 * SUPPLY
 Vdd vdd 0 {vdd}
-Vmeter vdd vddc 0
 
 * LADDER FROM A PMOS MIRROR
 Iref pbias 0 {iladder}
@@ -28,7 +27,6 @@ Vset set 0 pwl(
 + {tfirst+4*tgap+1.2*tclk} {l5} {tfirst+4*tgap+1.3*tclk} {l6}
 + {tfirst+5*tgap+1.2*tclk} {l6} {tfirst+5*tgap+1.3*tclk} {l7} )
 Rset set vsum 1k
-XCS vsum 0 cap_cmim w=36.5u l=36.5u     ; 2 pF summing capacitor
 
 * CLOCK AND STROBE
 * The strobe is high in the second half of every eighth clock, as after a Carry.
@@ -40,15 +38,17 @@ XIC clkb clk vdd 0 sg13g2_inv_1
 XBE en enin vdd 0 sg13g2_buf_1
 XAS strobe clkb en vdd 0 sg13g2_and2_1
 
-* COMPARATORS
-Xlo vddc 0 vsum vlo strobe q1 comparator
-Xmid vddc 0 vsum vmid strobe q2 comparator
-Xhi vddc 0 vsum vhi strobe q3 comparator
+* CORE
+* Sources and presets held off, so the core's summing capacitor and comparators
+* load vsum. The bias lines sit at the supplies, as in power-down.
+Vlow low_src 0 0
+Rlow low_src low 1k
+XDUT vdd 0 vsum vlo vmid vhi low low low strobe low low low q1 q2 q3 vdd vdd 0 0 core
 XR1 r1 q1 vdd 0 sg13g2_buf_1
 XR2 r2 q2 vdd 0 sg13g2_buf_1
 XR3 r3 q3 vdd 0 sg13g2_buf_1
 
-.save v(vsum) v(vlo) v(vmid) v(vhi) v(strobe) v(q1) v(q2) v(q3) i(vmeter) v(vdd)
+.save v(vsum) v(vlo) v(vmid) v(vhi) v(strobe) v(q1) v(q2) v(q3) v(vdd)
 
 .control
 
@@ -159,20 +159,9 @@ foreach output q1 q2 q3
   end
 end
 
-* SUPPLY CHARGE OF THE THREE COMPARATORS FOR ONE STROBE
-* Eight clocks from half a clock before the fifth strobe.
-let qstrobe = -1
-let start = ts-2*tgap-tclk/2
-let window = start+tgap
-meas tran qstrobe integ i(vmeter) from=$&start to=$&window
-
 let vlo_v = taps[0]
 let overdrive_error_uv = 1e6*worst
 print vlo_v overdrive_error_uv
-if qstrobe > 0
-  let strobe_charge_fc = 1e15*qstrobe
-  print strobe_charge_fc
-end
 
 * The delays stand only if every comparator decided in time and saw 1 mV within 5%.
 if vecmin(delays) > 0 & worst < 50u

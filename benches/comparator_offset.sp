@@ -1,7 +1,7 @@
-Comparator input offset, vhi comparator among three on the ladder
+Comparator input offsets of the three comparators on the ladder
 
 .param tclk=11.905n                     ; 84 MHz
-.param vs=0.65                          ; vsum, set by the search
+.param vs_hi=0.65 vs_mid=0.55 vs_lo=0.45  ; vsum at each strobe, set by the search
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -13,95 +13,117 @@ XMPM vhi pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XL vhi vmid vlo 0 ladder
 
 * SUMMING NODE
-Vset set 0 {vs}
-Rset set vsum 5k
+* vsum steps from the vhi level to the vmid and vlo levels after each strobe,
+* and settles through 1 kOhm and the input filters to about 10 uV by the next strobe.
+Vset set 0 pwl(0 {vs_hi} {2.1*tclk} {vs_hi} {2.1*tclk+100p} {vs_mid} {5.1*tclk} {vs_mid} {5.1*tclk+100p} {vs_lo})
+Rset set vsum 1k
 XCS vsum 0 cap_cmim w=36.5u l=36.5u     ; 2 pF summing capacitor
 
 * CLOCK AND STROBE
-* A single strobe in the second clock. Every trial starts from the operating point,
-* so vsum and the taps are settled and the decision alone sets q.
+* One strobe every three clocks, from the second clock on, for vhi, vmid and
+* vlo in turn. Every trial starts from the operating point with vsum at the
+* vhi level, so the vhi decision is the first after settled taps, and the
+* others follow the kickback of the ones before them, as in the loop.
 Vclk clksrc 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 Rclk clksrc clk 200
-Ven ensrc 0 pulse(0 {vdd} {1.25*tclk} 100p 100p {tclk} {4*tclk})
+Ven ensrc 0 pulse(0 {vdd} {1.25*tclk} 100p 100p {tclk} {3*tclk})
 Ren ensrc enin 200
 XIC clkb clk vdd 0 sg13g2_inv_1
 XBE en enin vdd 0 sg13g2_buf_1
 XAS strobe clkb en vdd 0 sg13g2_and2_1
 
 * COMPARATORS
-Xlo vdd 0 vsum vlo strobe q1 comparator
-Xmid vdd 0 vsum vmid strobe q2 comparator
-Xhi vdd 0 vsum vhi strobe q3 comparator
-XR1 r1 q1 vdd 0 sg13g2_buf_1
-XR2 r2 q2 vdd 0 sg13g2_buf_1
-XR3 r3 q3 vdd 0 sg13g2_buf_1
+Xlo vdd 0 vsum vlo strobe q_vlo comparator
+Xmid vdd 0 vsum vmid strobe q_vmid comparator
+Xhi vdd 0 vsum vhi strobe q_vhi comparator
+XR1 r1 q_vlo vdd 0 sg13g2_buf_1
+XR2 r2 q_vmid vdd 0 sg13g2_buf_1
+XR3 r3 q_vhi vdd 0 sg13g2_buf_1
 
-.save v(vsum) v(vhi) v(strobe) v(q3) v(vdd)
+.save v(vsum) v(vlo) v(vmid) v(vhi) v(strobe) v(q_vlo) v(q_vmid) v(q_vhi) v(vdd)
 
 .control
 
 * Vectors made in the constants plot outlive each analysis.
+* Index 0 is vhi, 1 vmid and 2 vlo, in the order of the strobes.
 setplot const
-let low = -25m
-let high = 25m
+let low = vector(3)
+let high = vector(3)
+let low = 0*low-25m
+let high = 0*high+25m
+let gaplow = vector(3)
+let gaphigh = vector(3)
+let ones = vector(3)
+let zeros = vector(3)
+let taps = vector(3)
+let trials = vector(3)
 let step = 0
-let trial = 0
-let decision = 0
-let gap = 0
-let gaplow = 0
-let gaphigh = 0
-let ones = 0
-let zeros = 0
-let tap = 0
+let index = 0
 let broken = 0
 
 op
-let tap = v(vhi)
+let taps[0] = v(vhi)
+let taps[1] = v(vmid)
+let taps[2] = v(vlo)
+set taplist = ( vhi vmid vlo )
 
 * BINARY SEARCH ON VSUM
-* The bracket starts at 25 mV, about four sigma of the limit, and ends 6 uV wide.
-* Each bound keeps the gap that vhi saw at the strobe, so the result needs no settled tap.
-while step < 13
+* Each bracket starts at 25 mV, about four sigma of the limit, and ends 24 uV wide.
+* Each bound keeps the gap that its tap saw at the strobe, so the result needs no settled tap.
+while step < 11
   let step = step+1
-  let trial = tap+(low+high)/2
-  alterparam vs = $&trial
+  let trials = taps+(low+high)/2
+  let value = trials[0]
+  alterparam vs_hi = $&value
+  let value = trials[1]
+  alterparam vs_mid = $&value
+  let value = trials[2]
+  alterparam vs_lo = $&value
   reset
-  tran 20p 26n
+  tran 50p 96n
   let tenth = v(vdd)[0]/10
   let half = v(vdd)[0]/2
-  let difference = v(vsum)-v(vhi)
-  let seen = 1
-  let strobetime = -1
-  let qread = -10
-  meas tran seen find difference when v(strobe)=$&tenth rise=1
-  meas tran strobetime when v(strobe)=$&half rise=1
-  let readtime = strobetime+5n
-  meas tran qread find v(q3) at=$&readtime
-  if strobetime < 0 | abs(qread-half) < half/2 | abs(seen) > 0.1
-    let broken = 1
-  end
-  let gap = seen
-  let decision = qread
-  if decision > half
-    let high = (low+high)/2
-    let gaphigh = gap
-    let ones = ones+1
-  else
-    let low = (low+high)/2
-    let gaplow = gap
-    let zeros = zeros+1
+  let index = 0
+  foreach tap $taplist
+    let index = index+1
+    set k = $&index
+    let difference = v(vsum)-v($tap)
+    let seen = 1
+    let strobetime = -1
+    let qread = -10
+    meas tran seen find difference when v(strobe)=$&tenth rise=$k
+    meas tran strobetime when v(strobe)=$&half rise=$k
+    let readtime = strobetime+5n
+    meas tran qread find v(q_$tap) at=$&readtime
+    if strobetime < 0 | abs(qread-half) < half/2 | abs(seen) > 0.1
+      let broken = 1
+    end
+    let middle = (low[index-1]+high[index-1])/2
+    if qread > half
+      let high[index-1] = middle
+      let gaphigh[index-1] = seen
+      let ones[index-1] = ones[index-1]+1
+    else
+      let low[index-1] = middle
+      let gaplow[index-1] = seen
+      let zeros[index-1] = zeros[index-1]+1
+    end
   end
 end
 
-* Both kinds of decision must have been seen, else the offset lies outside the bracket.
+* Both kinds of decision must have been seen by each comparator, else its
+* offset lies outside the bracket.
 if broken > 0
   echo "a trial lost its strobe or its decision, no offset reported"
 else
-  if ones > 0 & zeros > 0
-    let offset_mv = 1e3*(gaplow+gaphigh)/2
-    print offset_mv
+  if vecmin(ones) > 0 & vecmin(zeros) > 0
+    let offsets = 1e3*(gaplow+gaphigh)/2
+    let offset_mv = offsets[0]
+    let offset_mid_mv = offsets[1]
+    let offset_lo_mv = offsets[2]
+    print offset_mv offset_mid_mv offset_lo_mv
   else
-    echo "every trial decided alike, offset outside 25 mV"
+    echo "a comparator decided alike in every trial, offset outside 25 mV"
   end
 end
 .endc

@@ -1,4 +1,4 @@
-GROFT isrc_n pulse settling, halves alternating, vsum at 0.30 and 0.78 V
+GROFT I_n pulse settling on the core, halves alternating, vsum at 0.30 and 0.78 V
 .param vsum_level=0.30
 .param tclk={1/84e6}
 .param hold_a_end=1.2u hold_b_start=1.25u hold_b_end=2.45u
@@ -20,6 +20,8 @@ Rpd pd_src pd_in 1k
 XBPD pd pd_in vbench 0 sg13g2_buf_1
 
 * BIAS AND LADDER STAND-IN
+* The drawn core's own configuration has no bias block, so the deck brings it.
+.include $ROOT/cells/bias.spice
 XBIAS vdd 0 iref pd vbp vbpc vbn vbnc vhi bias
 XRL1 vhi vmid 0 rppd w=1u l=38.4u b=0
 XRL2 vmid vlo 0 rppd w=1u l=38.4u b=0
@@ -44,8 +46,11 @@ XORB on_b hold_b train_b vbench 0 sg13g2_or2_1
 XCWA on_a 0 cparasitic c=5f
 XCWB on_b 0 cparasitic c=5f
 
-* SOURCE UNDER TEST
-XDUT vdd 0 on_a on_b vsum vbp vbpc vbn vbnc isrc_n
+* CORE UNDER TEST
+* I_p, the strobe and the presets held off
+Vlow low_src 0 0
+Rlow low_src low 1k
+XDUT vdd 0 vsum vlo vmid vhi low on_a on_b low low low low q0 q1 q2 vbp vbpc vbn vbnc core
 Vsum vsum 0 {vsum_level}
 
 .tran 10p {tstop} 0 0.2n

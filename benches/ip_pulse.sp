@@ -1,4 +1,4 @@
-GROFT isrc_p pulse settling, vsum at 0.30 and 0.78 V
+GROFT I_p pulse settling on the core, vsum at 0.30 and 0.78 V
 .param vsum_level=0.30
 .param tclk={1/84e6}
 .param hold_end=1.2u
@@ -38,8 +38,11 @@ Rtrain train_src train 1k
 XOR on hold train vbench 0 sg13g2_or2_1
 XCW on 0 cparasitic c=5f
 
-* SOURCE UNDER TEST
-XDUT vdd 0 on vsum vbp vbpc vbn vbnc isrc_p
+* CORE UNDER TEST
+* I_n, the strobe and the presets held off
+Vlow low_src 0 0
+Rlow low_src low 1k
+XDUT vdd 0 vsum vlo vmid vhi on low low low low low low q0 q1 q2 vbp vbpc vbn vbnc core
 Vsum vsum 0 {vsum_level}
 
 .tran 10p {tstop} 0 0.2n

@@ -1,6 +1,5 @@
 GROFT power-down current with clock and input running
 .param fin_hz=10e6 fin_delay=3n
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/groft.spice
 .include $ROOT/cells/gating.spice
 .include $ROOT/benches/include/bench_supply.sp

@@ -32,17 +32,4 @@ XB1 setn outn vdd vss sg13g2_buf_1
 XB2 resetn outp vdd vss sg13g2_buf_1
 XS1 q setn qb vdd vss sg13g2_nand2_1
 XS2 qb resetn q vdd vss sg13g2_nand2_1
-
-* WIRING
-XCW1 tail vss cparasitic c=2f
-XCW2 fallp vss cparasitic c=2f
-XCW3 falln vss cparasitic c=2f
-XCW4 outn vss cparasitic c=3f
-XCW5 outp vss cparasitic c=3f
-XCW6 setn vss cparasitic c=1f
-XCW7 resetn vss cparasitic c=1f
-XCW8 q vss cparasitic c=3f
-XCW9 qb vss cparasitic c=2f
-XCW10 gatep vss cparasitic c=2f
-XCW11 gaten vss cparasitic c=2f
 .ends comparator

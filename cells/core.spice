@@ -32,11 +32,4 @@ XSP1 vsum pre_mid_b vmid vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=
 XSN2A vsum preset_hi sn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as preset_lo
 XSN2B sn2 preset_hi vhi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as preset_lo
 XSP2 vsum pre_hi_b vhi vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as preset_lo
-
-* WIRE LOADS
-XCW1 vsum vss cparasitic c=25f
-XCW2 strobe vss cparasitic c=10f
-XCW3 vlo vss cparasitic c=5f
-XCW4 vmid vss cparasitic c=5f
-XCW5 vhi vss cparasitic c=5f
 .ends core

@@ -28,11 +28,4 @@ XM12 lift lift vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6
 
 * KICK COMPENSATION
 XM13 steer vbp steer vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u ; overlap of 0.85 um moves vbp as far as the 0.28 V source swing does through XM1, in the other sense
-
-* WIRE LOADS
-XCW1 source vss cparasitic c=5f
-XCW2 aux vss cparasitic c=3f
-XCW3 steer vss cparasitic c=2f
-XCW4 dump vss cparasitic c=2f
-XCW5 gate vss cparasitic c=3f
 .ends isrc_p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V6 and V7 came from a review of the first-cut design and from a loop run. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design and V7 from a loop run. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,31 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - moderate
      - A twin run at slow_cold was timed before the rest was built on it, and the README keeps a CI budget per bench with the wall time on 8 and on 2 cores.
      - The CI budget in the README.
+   * - V1
+     - The comparator offset row is measured on the ``vhi`` comparator alone, so a mismatch or kickback problem of ``vlo`` or ``vmid`` would go unseen.
+     - serious
+     - ``comparator_offset`` searches all three comparators in each mismatch sample. One trial strobes three times, three clocks apart, with ``vsum`` stepped from the ``vhi`` level to the ``vmid`` and ``vlo`` levels through 1 kOhm, and each search keeps the gap that its own tap saw at its strobe. The ``vhi`` decision stays the first after settled taps, and it gives the row, ``offset_mv``. The others follow the kickback of the strobes before them, as in the loop.
+     - ``comparator_offset``, 30 samples at tt, prints ``offset_lo_mv``, ``offset_mid_mv`` and ``offset_mv``. The sigmas are in the README.
+   * - V2
+     - At release ``vlo`` sat 7 mV (tt) and 17 mV (slow_cold) higher in the 9 MHz run than in the 11 MHz run. The count of 16 input periods ended 150 to 170 clocks after ``pd`` fell, and the tap, after sharing charge with ``vsum``, had not recovered by release (W4).
+     - serious
+     - The logic counts 8 input periods (70 clocks or more is below 9.6 MHz, 63 or fewer above 10.6 MHz), so the preset moves 109 to 124 clocks before ``ready`` at 9 and 11 MHz.
+     - Icarus logic test: the preset must move at least 100 clocks before ``ready`` in every lock case; with 16 periods it failed at 34 clocks (9 MHz) and 60 clocks (11 MHz). The loop benches print the taps at release, compared in the README.
+   * - V3
+     - Nothing showed that ``vsum`` stays inside the 0.30 to 0.78 V range that the sources are designed for once the loop runs.
+     - serious
+     - The loop benches print the lowest and highest ``vsum`` after release.
+     - ``vsum_min_v`` and ``vsum_max_v`` of ``loop_10mhz``, ``loop_9mhz`` and ``loop_11mhz``, every corner that each runs, in the README.
+   * - V4
+     - The leak budget is now 4 fC/V of ``vsum``-dependent charge for all sources together, and nothing printed the sources' share.
+     - moderate
+     - ``benches/lib/pulse.tcl`` prints each source's slope, the change of its packet charge (on value over the on-time, 4 clocks for I_p and 3.5 for I_n, plus the charge at turn-on and turn-off) between ``vsum`` 0.30 and 0.78 V, with the restoring sense positive. The I_n figure is the worse half.
+     - ``ip_pulse.slope_fc_per_v`` and ``in_pulse.slope_fc_per_v`` at every corner; their sum is set against the budget in the README and in ``signoff/pending``.
+   * - V5
+     - The two halves of ``isrc_n`` were written out twice, line by line, so the layout and the schematic had no single source for a half.
+     - moderate
+     - ``isrc_n_half`` is one subcircuit, used twice in ``isrc_n``. The layout draws it with one procedure, once mirrored.
+     - LVS of the drawn core in ``signoff/core.toml``.
    * - V6
      - The three loop decks repeated the same ``.control`` body line by line, so a change to the saved nodes or the table could reach one deck and miss another.
      - moderate
@@ -107,4 +132,33 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - serious
      - The input source is the same trapezoid as a PWL with a breakpoint every 0.25 ns along each edge (``benches/include/bench_supply.sp``). No accuracy setting changed. The 9 MHz slow_cold run gave the same figures with and without it.
      - ``make -j6 loop-sweep``: 9.5, 10.5 and 10.8 MHz at slow_cold, with ``gating`` as transistors and as the twin, recorded in ``doc/twin.md``.
-
+   * - W1
+     - The SNR budget quoted a floor while the row judges the worst of 8 input phases, and the behavioural loop already puts slow_cold at 79.9 dB before circuit noise.
+     - serious
+     - The plan budgets the worst phase and requires every change that moves the SNR to be checked at a second carrier.
+     - Not yet (model).
+   * - W2
+     - The CPU budget left out the extracted core and the model inside the loop benches.
+     - moderate
+     - The 9 MHz slow_cold run is timed on the extracted core in CI, and the README keeps the CI budget.
+     - The CI budget in the README, with the time of ``loop_9mhz`` at slow_cold on the extracted core.
+   * - W3
+     - A 50 kS/s decimator output puts its Nyquist frequency at the band edge.
+     - serious
+     - Decimate 20-fold to 100 kS/s, flat to 25 kHz and stopping from 75 kHz.
+     - Not yet (decimation filter).
+   * - W4
+     - The count of 16 input periods ends too close to ``ready`` for the preset tap to settle.
+     - moderate
+     - As V2.
+     - As V2.
+   * - W5
+     - The model and the transistors need not share their first Carry events, and one differing decision moves the mean code by up to 0.25 code.
+     - serious
+     - Model noise off in these runs, the measured delays in, the first input edge after release mid-clock, and the preset tap settled (V2).
+     - Not yet (model).
+   * - W6
+     - The model's capacitance was never measured.
+     - moderate
+     - C comes from the ramp of a known current on the core at each corner.
+     - Not yet (model).

@@ -17,9 +17,9 @@ module groft_loop (
 
     // TIMING
     localparam int WAIT_CLOCKS  = 192;  // pd falling to ready
-    localparam int COUNT_TOGGLES = 16;  // input periods in the period count
-    localparam int SLOW_COUNT   = 140;  // at or above: below 9.6 MHz
-    localparam int FAST_COUNT   = 126;  // at or below: above 10.6 MHz
+    localparam int COUNT_TOGGLES = 8;   // input periods in the period count
+    localparam int SLOW_COUNT   = 70;   // at or above: below 9.6 MHz
+    localparam int FAST_COUNT   = 63;   // at or below: above 10.6 MHz
     localparam int QUIET_CLOCKS = 12;   // no xin toggle for this long is lost lock
 
     localparam logic [2:0] TAP_VLO  = 3'b001;

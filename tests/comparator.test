@@ -8,11 +8,13 @@ set work [file join $root build tests comparator]
 # STUB COMPARATOR
 # The searches and checks of both comparator benches run here against a comparator of
 # known behaviour: q takes the sign of inp - inn - offset at the strobe's rising half
-# supply, after rise or fall. The bridges get explicit delays, else they add 1 ns.
-proc stub {offset rise fall} {
-    return [string map [list @offset $offset @rise $rise @fall $fall] {
+# supply, after rise or fall. A slope makes the offset follow the tap, so that the
+# three comparators on the ladder get three offsets 0.1 V x slope apart. The bridges get explicit delays, else they add 1 ns.
+# The delay bench takes three of them in a core of the same ports with its 2 pF.
+proc stub {offset rise fall {slope 0}} {
+    return [string map [list @offset $offset @rise $rise @fall $fall @slope $slope] {
 .subckt comparator vdd vss inp inn strobe q
-Bdecide decide vss V = v(inp)-v(inn) > @offset ? 1.2 : 0
+Bdecide decide vss V = v(inp)-v(inn) > @offset+@slope*(v(inn)-0.55) ? 1.2 : 0
 Aadc [decide strobe] [decided clocked] bridgein
 Aflop decided clocked null null held unused flop
 Adac [held] [q] bridgeout
@@ -20,6 +22,12 @@ Adac [held] [q] bridgeout
 .model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=@rise fall_delay=@fall)
 .model bridgeout dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 .ends comparator
+.subckt core vdd vss vsum vlo vmid vhi up dn_a dn_b strobe preset_lo preset_mid preset_hi q0 q1 q2 vbp vbpc vbn vbnc
+XCS vsum vss cap_cmim w=36.5u l=36.5u
+Xlo vdd vss vsum vlo strobe q0 comparator
+Xmid vdd vss vsum vmid strobe q1 comparator
+Xhi vdd vss vsum vhi strobe q2 comparator
+.ends core
 }]
 }
 
@@ -116,6 +124,12 @@ test offset-negative {a known negative offset keeps its sign} -body {
     set output [simulate offset_negative comparator_offset.sp [stub -4.7m 0.8n 0.8n]]
     near [figure $output offset_mv] -4.7 0.02
 } -result 1
+
+test offset-three {each comparator's offset is reported under its own name} -body {
+    set output [simulate offset_three comparator_offset.sp [stub 1m 0.8n 0.8n 0.02]]
+    list [near [figure $output offset_lo_mv] -1.0 0.05] [near [figure $output offset_mid_mv] 1.0 0.05] \
+        [near [figure $output offset_mv] 3.0 0.05]
+} -result {1 1 1}
 
 test offset-outside {an offset beyond the bracket gives no figure} -body {
     set output [simulate offset_outside comparator_offset.sp [stub 40m 0.8n 0.8n]]

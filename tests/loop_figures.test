@@ -84,6 +84,56 @@ test packet-2 {a packet from Carry to the next edge is inverted} -body {
     lindex [loop_figures::first_packet $table] 0
 } -result -1
 
+# RESTART
+# The synthetic run above, with run low from 2 clocks before the last code of
+# a first lock of ten code-3 events, and released again 15 clocks later.
+proc restart_table {} {
+    set first [viewFile [synthetic_table [lrepeat 10 3]]]
+    set second [viewFile [synthetic_table [window_codes]]]
+    set clock 11.904762e-9
+    set shift [expr {(30 + 10 * 10) * $clock}]
+    set stop [expr {(20 + 10 * 10) * $clock}]
+    set path [makeFile {} restart.dat]
+    set stream [open $path w]
+    puts $stream "time valid code1 code0 up fin run"
+    foreach line [lrange [split [string trim $first] \n] 1 end] {
+        lassign $line time valid code1 code0 up fin run
+        if {$time >= $stop - 2 * $clock} {
+            set run 0.0
+        }
+        if {$time < $stop} {
+            puts $stream [join [list $time $valid $code1 $code0 $up $fin $run]]
+        }
+    }
+    foreach line [lrange [split [string trim $second] \n] 1 end] {
+        lassign $line time valid code1 code0 up fin run
+        puts $stream [join [list [format %.6e [expr {$time + $shift}]] $valid $code1 $code0 $up $fin $run]]
+    }
+    close $stream
+    return $path
+}
+
+test restart-1 {the second release gives the codes and packet of the restart} -body {
+    set table [table::load [restart_table]]
+    set codes [loop_figures::codes $table [loop_figures::release_time $table 2]]
+    lassign [loop_figures::first_packet $table 2] polarity clocks
+    list [llength $codes] [format %.5f [loop_figures::mean_code $codes]] $polarity [format %.1f $clocks]
+} -result [list 43 [format %.5f [expr {(16 * 2 + 1) / 32.0}]] 1 3.5]
+
+test restart-2 {the first release still counts the codes before the stop} -body {
+    set table [table::load [restart_table]]
+    llength [loop_figures::codes $table [loop_figures::release_time $table 1]]
+} -result 53
+
+test restart-3 {a release that never came fails} -body {
+    set table [table::load [restart_table]]
+    loop_figures::release_time $table 3
+} -returnCodes error -result {run rises 2 times, not 3}
+
+test restart-4 {a garbled release count fails} -body {
+    exec tclsh benches/lib/loop_figures.tcl [restart_table] 10e6 second
+} -returnCodes error -match glob -result {*release 'second' is not a count from 1*}
+
 # BAD INPUT
 test bad-1 {a missing table fails} -body {
     table::load /nonexistent/loop.dat

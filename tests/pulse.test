@@ -183,4 +183,76 @@ test wake-4 {a run too short after release fails} -body {
     pulse::wake_figures $path
 } -returnCodes error -result {the run ends too soon after release}
 
+# VSUM-DEPENDENT CHARGE
+# Two selects, each held for 1.2 us and then pulsed twice for 40 ns, with an
+# ideal step on and a 1 ns tail off. The tail adds on x 1 ns at turn-off, so a
+# packet of 4 clocks carries on x (4 / 84 MHz + 1 ns).
+proc source_table {name on_a on_b} {
+    set path [makeFile {} $name]
+    set stream [open $path w]
+    puts $stream "time isource v(on_a) v(on_b)"
+    set spans [list a 0.0 1.2e-6 b 1.25e-6 2.45e-6 a 2.5e-6 2.54e-6 b 2.6e-6 2.64e-6 \
+        a 2.7e-6 2.74e-6 b 2.8e-6 2.84e-6]
+    for {set step 0} {$step * 50e-12 <= 2.9e-6} {incr step} {
+        set time [expr {$step * 50e-12}]
+        set select [dict create a 0.0 b 0.0]
+        set current 0.0
+        foreach {which start stop} $spans {
+            set on [expr {$which eq "a" ? $on_a : $on_b}]
+            if {$time >= $start && $time < $stop} {
+                dict set select $which 1.2
+                set current [expr {$current + $on}]
+            } elseif {$time >= $stop} {
+                set current [expr {$current + $on * exp(-($time - $stop) / 1e-9)}]
+            }
+        }
+        puts $stream [format "%.6e %.10e %g %g" $time $current [dict get $select a] [dict get $select b]]
+    }
+    close $stream
+    return $path
+}
+
+proc expected_slope {low high} {
+    expr {1e15 * ($high - $low) * (4.0 / 84e6 + 1e-9) / 0.48}
+}
+
+test slope-1 {a source that drains vsum restores with a current that rises with vsum} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    set high [source_table high.dat 2.02e-6 2.0e-6]
+    set out [pulse::slope_figures out 4 0.30 $low 0.78 $high]
+    set into [pulse::slope_figures into 4 0.30 $low 0.78 $high]
+    list [near [dict get $out slope_fc_per_v] [expected_slope 2.0e-6 2.02e-6] 0.02] \
+        [near [dict get $into slope_fc_per_v] [expr {-[expected_slope 2.0e-6 2.02e-6]}] 0.02] \
+        [near [dict get $out slope_on_fc_per_v] [expr {1e15 * 0.02e-6 * 4.0 / 84e6 / 0.48}] 0.02]
+} -match glob -result {1 1 1} -output *
+
+test slope-2 {the select with the larger slope is reported in either column order} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    set first [pulse::slope_figures out 4 0.30 $low 0.78 [source_table high_a.dat 2.03e-6 2.01e-6]]
+    set second [pulse::slope_figures out 4 0.30 $low 0.78 [source_table high_b.dat 2.01e-6 2.03e-6]]
+    list [near [dict get $first slope_fc_per_v] [expected_slope 2.0e-6 2.03e-6] 0.02] \
+        [near [dict get $second slope_fc_per_v] [expected_slope 2.0e-6 2.03e-6] 0.02]
+} -match glob -result {1 1} -output *
+
+test slope-3 {an unknown direction fails} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    pulse::slope_figures sideways 4 0.30 $low 0.78 $low
+} -returnCodes error -result {direction 'sideways' is neither into nor out}
+
+test slope-4 {levels in the wrong order fail} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    pulse::slope_figures out 4 0.78 $low 0.30 $low
+} -returnCodes error -match glob -result {needs a positive on-time*}
+
+test slope-5 {a garbled level fails} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    pulse::slope_figures out 4 0.3O $low 0.78 $low
+} -returnCodes error -result {'0.3O' is not a number}
+
+test slope-6 {main prints the pulse and slope figures} -body {
+    set low [source_table low.dat 2.0e-6 2.0e-6]
+    set high [source_table high.dat 2.02e-6 2.0e-6]
+    pulse::main source out 4 0.30 $low 0.78 $high
+} -match glob -output {*on_error_pct = *slope_fc_per_v = *slope_switching_fc_per_v = *}
+
 cleanupTests

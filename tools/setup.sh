@@ -14,12 +14,16 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 missing=0
-for tool in ngspice verilator iverilog vvp signoff tclsh; do
+for tool in ngspice verilator iverilog vvp signoff tclsh magic netgen klayout python3; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed" >&2
         missing=1
     fi
 done
+if ! python3 -c "import klayout.db, klayout.lay" 2>/dev/null; then
+    echo "setup: python3 has no klayout module, which the layout build uses" >&2
+    missing=1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
     echo "setup: the IHP SG13G2 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
     missing=1

@@ -2,7 +2,6 @@
 * The macro starts from its operating point with pd low, so the biases are
 * awake. The logic powers up with its registers at zero and resets only on a
 * rising pd, so its own pd is pulsed high over the first clocks.
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/groft.spice
 .include $ROOT/benches/include/bench_supply.sp
 

@@ -1,5 +1,5 @@
 * LOOP RUN
-* The run and the taps at release, which every whole-loop deck shares. The
+* The run, the taps at release and the range of vsum, which every whole-loop deck shares. The
 * deck gives the input and the .tran line, and ends with loop_table.sp, after
 * any figures of its own: linearize there makes a new current plot.
 .control
@@ -18,4 +18,11 @@ let vhi_release_mv = vhi_release*1e3
 echo "vlo_release_mv = $&vlo_release_mv"
 echo "vmid_release_mv = $&vmid_release_mv"
 echo "vhi_release_mv = $&vhi_release_mv"
+
+* VSUM RANGE AFTER RELEASE
+* the sources are designed for 0.30 to 0.78 V
+meas tran vsum_min_v min v(x1.vsum) from=$&t_release
+meas tran vsum_max_v max v(x1.vsum) from=$&t_release
+echo "vsum_min_v = $&vsum_min_v"
+echo "vsum_max_v = $&vsum_max_v"
 .endc

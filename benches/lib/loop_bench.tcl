@@ -2,7 +2,10 @@
 # as the twin. The twin form first runs the delay run of gating at the same
 # corner and prints the delays that it takes from it.
 #
-#   tclsh benches/lib/loop_bench.tcl DECK FIN_HZ transistors|twin
+#   tclsh benches/lib/loop_bench.tcl DECK FIN_HZ transistors|twin ?RELEASE?
+#
+# RELEASE, the count of run's rise that the loop figures start from, serves
+# a run that loses lock and restarts.
 
 source [file join [file dirname [info script]] twin.tcl]
 source [file join [file dirname [info script]] loop_figures.tcl]
@@ -11,7 +14,7 @@ namespace eval loop_bench {}
 
 # Runs the deck in the folder and prints the figures that its log echoes and
 # those of loop_figures.tcl.
-proc loop_bench::run {folder deck fin_hz form} {
+proc loop_bench::run {folder deck fin_hz form {release 1}} {
     set vdd $::env(SIGNOFF_VDD)
     file mkdir $folder
     if {$form eq "twin"} {
@@ -32,12 +35,12 @@ proc loop_bench::run {folder deck fin_hz form} {
             puts "$name = $value"
         }
     }
-    loop_figures::main [file join $folder loop.dat] $fin_hz
+    loop_figures::main [file join $folder loop.dat] $fin_hz $release
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh loop_bench.tcl DECK FIN_HZ transistors|twin"
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        puts stderr "usage: tclsh loop_bench.tcl DECK FIN_HZ transistors|twin ?RELEASE?"
         exit 2
     }
     if {[catch {loop_bench::run $::env(SIGNOFF_DIR) {*}$argv} message]} {

@@ -1,7 +1,9 @@
 # Figures of a whole-loop run, from the wrdata table that the loop deck writes.
 #
-#   tclsh benches/lib/loop_figures.tcl TABLE FIN_HZ
+#   tclsh benches/lib/loop_figures.tcl TABLE FIN_HZ ?RELEASE?
 #
+# RELEASE counts the rises of run (1 by default). A run that restarts takes
+# its codes and first packet from the later release.
 # Columns used: time, valid, code1, code0, up, fin, run.
 
 source [file join [file dirname [info script]] table.tcl]
@@ -16,7 +18,7 @@ namespace eval loop_figures {
 # CODES
 # The n-th valid pulse carries the code of the n-th Carry event. The code is
 # read in the middle of the pulse, where both code bits have settled.
-proc loop_figures::codes {table} {
+proc loop_figures::codes {table {after 0.0}} {
     variable clock_hz
     variable threshold
     set times [table::column $table time]
@@ -25,6 +27,9 @@ proc loop_figures::codes {table} {
     set low [table::column $table code0]
     set codes {}
     foreach rise [table::crossings $times $valid $threshold rise] {
+        if {$rise <= $after} {
+            continue
+        }
         set when [expr {$rise + 0.5 / $clock_hz}]
         set code 0
         if {[table::value_at $times $high $when] >= $threshold} {
@@ -60,9 +65,9 @@ proc loop_figures::expected_code {fin_hz} {
 # After release the first input edge must turn I_p on and the first Carry must
 # turn it off, so up rises within a clock of that edge and stays high 2 to 5 clocks.
 # Returns 1 for that polarity and -1 otherwise, and the pulse length in clocks.
-proc loop_figures::first_packet {table} {
+proc loop_figures::first_packet {table {release_count 1}} {
     variable clock_hz
-    set release [first_crossing $table run rise 0.0 "run never rises"]
+    set release [release_time $table $release_count]
     set edge [first_crossing $table fin rise $release "no input edge after release"]
     set on [first_crossing $table up rise $release "up never rises after release"]
     set off [first_crossing $table up fall $on "up never falls after release"]
@@ -70,6 +75,19 @@ proc loop_figures::first_packet {table} {
     set lag [expr {($on - $edge) * $clock_hz}]
     set polarity [expr {($lag > -0.1 && $lag < 1.0 && $clocks >= 2.0 && $clocks <= 5.0) ? 1 : -1}]
     return [list $polarity $clocks]
+}
+
+# the time of the given rise of run, counted from 1
+proc loop_figures::release_time {table count} {
+    variable threshold
+    if {![string is integer -strict $count] || $count < 1} {
+        error "release '$count' is not a count from 1"
+    }
+    set rises [table::crossings [table::column $table time] [table::column $table run] $threshold rise]
+    if {[llength $rises] < $count} {
+        error "run rises [llength $rises] times, not $count"
+    }
+    return [lindex $rises [expr {$count - 1}]]
 }
 
 # the first crossing of a column after a time, or the given error
@@ -84,12 +102,12 @@ proc loop_figures::first_crossing {table name direction after message} {
     error $message
 }
 
-proc loop_figures::main {path fin_hz} {
+proc loop_figures::main {path fin_hz {release_count 1}} {
     set table [table::load $path]
-    set codes [codes $table]
+    set codes [codes $table [release_time $table $release_count]]
     set mean [mean_code $codes]
     set error [expr {abs($mean - [expected_code $fin_hz])}]
-    lassign [first_packet $table] polarity clocks
+    lassign [first_packet $table $release_count] polarity clocks
     puts "carry_events = [llength $codes]"
     puts "mean_code = [format %.4f $mean]"
     puts "code_error = [format %.4f $error]"
@@ -98,8 +116,8 @@ proc loop_figures::main {path fin_hz} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh loop_figures.tcl TABLE FIN_HZ"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh loop_figures.tcl TABLE FIN_HZ ?RELEASE?"
         exit 2
     }
     if {[catch {loop_figures::main {*}$argv} message]} {

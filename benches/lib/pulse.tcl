@@ -2,6 +2,7 @@
 # from the wrdata tables that the pulse and wake decks write.
 #
 #   tclsh benches/lib/pulse.tcl pulse TABLE...
+#   tclsh benches/lib/pulse.tcl source into|out ON_CLOCKS LEVEL TABLE LEVEL TABLE
 #   tclsh benches/lib/pulse.tcl wake TABLE
 #
 # A pulse table has a header line of vector names (wr_vecnames) and one time
@@ -23,6 +24,7 @@ namespace eval pulse {
     variable band 0.005         ;# wake-up band around the final current
     variable flat_window 0.5e-6 ;# final value and flatness windows
     variable flat_limit 0.0005  ;# largest drift between the last two windows
+    variable clock_hz 84e6
 }
 
 # TABLE READING
@@ -193,6 +195,56 @@ proc pulse::pulse_figures {paths} {
     return $worst
 }
 
+# VSUM-DEPENDENT CHARGE
+# The charge of one packet in the source's own direction, on value over the
+# on-time plus the charge errors at turn-on and turn-off, is taken at two
+# levels of vsum. The slope is printed with the restoring sense positive: a
+# source that feeds vsum must give less as vsum rises, one that drains it more.
+proc pulse::packet_fc {figures on_time} {
+    expr {1e15 * [dict get $figures on_value] * $on_time + [dict get $figures turn_on_fc] \
+        + [dict get $figures turn_off_fc]}
+}
+
+proc pulse::slope_figures {direction on_clocks low_level low_path high_level high_path} {
+    variable clock_hz
+    switch -- $direction {
+        into {set sense -1.0}
+        out {set sense 1.0}
+        default {error "direction '$direction' is neither into nor out"}
+    }
+    foreach value [list $on_clocks $low_level $high_level] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$on_clocks <= 0 || $high_level <= $low_level} {
+        error "needs a positive on-time and a high level above the low level"
+    }
+    set on_time [expr {$on_clocks / $clock_hz}]
+    set span [expr {$high_level - $low_level}]
+    set low_table [table::load $low_path]
+    set high_table [table::load $high_path]
+    set selects [dict keys $low_table v(on*)]
+    if {[llength $selects] == 0} {
+        error "table $low_path has no select column"
+    }
+
+    set worst ""
+    foreach name $selects {
+        set low [judge $low_table $name]
+        set high [judge $high_table $name]
+        set on_part [expr {$sense * 1e15 * ([dict get $high on_value] - [dict get $low on_value]) * $on_time / $span}]
+        set total [expr {$sense * ([packet_fc $high $on_time] - [packet_fc $low $on_time]) / $span}]
+        puts [format "%s: %+.3f fC/V, of which %+.3f from the on value over %.2f clocks" \
+            $name $total $on_part $on_clocks]
+        if {$worst eq "" || abs($total) > abs([dict get $worst slope_fc_per_v])} {
+            set worst [dict create slope_fc_per_v $total slope_on_fc_per_v $on_part \
+                slope_switching_fc_per_v [expr {$total - $on_part}]]
+        }
+    }
+    return $worst
+}
+
 # WAKE-UP
 # Time from the pd release until both currents stay within the band around
 # their final values. The final value is the mean of the last window, and it
@@ -262,6 +314,16 @@ proc pulse::main {mode args} {
                 puts "$key = [format %.4f [dict get $worst $key]]"
             }
         }
+        source {
+            if {[llength $args] != 6} {
+                error "source takes a direction, the on-time in clocks and two levels with their tables"
+            }
+            main pulse [lindex $args 3] [lindex $args 5]
+            set worst [slope_figures {*}$args]
+            foreach key {slope_fc_per_v slope_on_fc_per_v slope_switching_fc_per_v} {
+                puts "$key = [format %.4f [dict get $worst $key]]"
+            }
+        }
         wake {
             if {[llength $args] != 1} {
                 error "wake takes one table"
@@ -276,7 +338,7 @@ proc pulse::main {mode args} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh pulse.tcl pulse TABLE... | wake TABLE"
+        puts stderr "usage: tclsh pulse.tcl pulse TABLE... | source into|out ON_CLOCKS LEVEL TABLE LEVEL TABLE | wake TABLE"
         exit 2
     }
     if {[catch {pulse::main {*}$argv} message]} {

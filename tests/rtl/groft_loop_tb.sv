@@ -228,6 +228,16 @@ module groft_loop_tb;
     always @(negedge clk) if (!run) preset_before_run <= preset;
     always @(posedge run) tap_seen = preset_before_run;
 
+    // The tap shares charge with vsum when the preset moves, and recovers with
+    // a time constant of up to 235 ns at slow_cold, so the move must come at
+    // least 6 of them (100 clocks) before ready.
+    real t_preset_moved = 0.0;
+    real t_ready        = 0.0;
+
+    always @(negedge pd) t_preset_moved = $realtime;
+    always @(preset) if (!pd && !ready && !run) t_preset_moved = $realtime;
+    always @(posedge ready) t_ready = $realtime;
+
     // UNKNOWN OUTPUTS
     bit watch_unknown = 1'b0;
     int unknown_seen  = 0;
@@ -396,6 +406,8 @@ module groft_loop_tb;
         wait_carries(45, 900 * T_CLK);
         check(n_carry >= 45 && n_fall == 0, {name, ": 45 Carry events without a restart"});
         check(n_rise == 1 && tap_seen == tap, $sformatf("%s: preset tap %b, expected %b", name, tap_seen, tap));
+        check(t_ready - t_preset_moved >= 100.0 * T_CLK,
+              $sformatf("%s: preset moved %0.1f clocks before ready", name, (t_ready - t_preset_moved) / T_CLK));
         check_quiet_up(t_pd_fall, run_rise[0], name);
         check_release_placement(0, name);
         check_first_packet(0, name);
@@ -411,7 +423,8 @@ module groft_loop_tb;
         check(dn_pulses >= n_carry - 1 && dn_pulses <= n_carry && dn_bad_width == 0 && dn_same_half == 0,
               $sformatf("%s: %0d I_n pulses for %0d Carry events, %0d not 3.5 clocks, %0d on the same half twice",
                         name, dn_pulses, n_carry, dn_bad_width, dn_same_half));
-        $display("%s: mean code %0.3f, expected %0.3f", name, measured, expected);
+        $display("%s: mean code %0.3f, expected %0.3f, preset moved %0.0f clocks before ready",
+                 name, measured, expected, (t_ready - t_preset_moved) / T_CLK);
     endtask
 
     task automatic case_polarity(input real f_mhz, input real phase, input real glitch_clocks);
