@@ -84,7 +84,7 @@ build/sweep/%.log: $(COSIM_LIBS)
 # loop losing lock at three Carry phases and restarting (make -j3 restart).
 START_RUNS := $(foreach k,0 1 2 3 4 5 6 7,build/start/loop_start.phase$(k).log)
 RESTART_RUNS := $(foreach k,0 1 2,build/start/loop_restart.stop$(k).log)
-START_FIGURES := "loss_us\|in_on_at_loss\|in_after_loss\|vsum_preset\|release_mv\|vsum_m\|carry_events\|mean_code\|code_error\|first_packet"
+START_FIGURES := "loss_us\|in_at_loss\|in_after_loss\|vsum_preset\|release_mv\|vsum_m\|carry_events\|mean_code\|code_error\|first_packet"
 
 start-sweep: $(START_RUNS)
 	@grep -H $(START_FIGURES) $^

@@ -18,15 +18,15 @@ save v(x1.dn_a) v(x1.dn_b)
 .include $ROOT/benches/include/loop_run.sp
 
 * LOSS OF LOCK
+* The loss must fall inside an I_n pulse (dn_a plus dn_b at a full level),
 * I_n must be off within a clock of run falling, and vsum on its preset tap
 * before the second release.
 .control
 meas tran t_loss when v(run)=0.6 fall=1
 meas tran t_restart when v(run)=0.6 rise=2
-let in_at_loss = 0
+let in_at_loss_v = 0
 let dn_sum = v(x1.dn_a)+v(x1.dn_b)
-meas tran in_at_loss find dn_sum at=$&t_loss
-let in_on_at_loss = in_at_loss > 0.6
+meas tran in_at_loss_v find dn_sum at=$&t_loss
 let late = t_loss+12n
 meas tran in_after_loss_v max dn_sum from=$&late to=$&t_restart
 let before = t_restart-12n
@@ -35,7 +35,7 @@ meas tran vmid_before find v(x1.vmid) at=$&before
 let vsum_preset_error_mv = (vsum_before-vmid_before)*1e3
 let loss_us = t_loss*1e6
 echo "loss_us = $&loss_us"
-echo "in_on_at_loss = $&in_on_at_loss"
+echo "in_at_loss_v = $&in_at_loss_v"
 echo "in_after_loss_v = $&in_after_loss_v"
 echo "vsum_preset_error_mv = $&vsum_preset_error_mv"
 .endc
