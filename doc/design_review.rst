@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design and V7 from a loop run. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design, V7 from a loop run, and V8 and V9 from the first runs on the extracted core. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - An input edge one clock before release toggles ``xin`` while FF_in is still in reset. Taken as the first edge, it places Carry before the real first edge, so I_p runs with inverted polarity and the loop slips.
      - serious
      - The logic releases FF_in and FF_carry one clock after a synchronised ``xin`` toggle, 3 to 4.5 clocks after that input edge and clear of the next one, and takes only a later toggle as the first edge.
-     - Icarus logic test sweeps the input phase at release. A transistor bench that sweeps it is not yet built.
+     - Icarus logic test sweeps the input phase at release. ``make -j8 start-sweep`` runs the 9 MHz loop on transistors at eight input phases, recorded in ``doc/start.md``: every phase started with the right polarity and locked.
    * - S2
      - With the internal clock gated by ``run``, a restart during an I_n pulse leaves I_n on, and presets passed through clocked flip-flops never reach their switches.
      - serious
      - Every I_n flip-flop is cleared asynchronously while ``run`` is low, and the preset switches are driven straight from the logic's levels.
-     - Icarus logic test (restart). A transistor bench that loses lock during an I_n pulse is not yet built.
+     - Icarus logic test (restart). ``make -j3 restart`` runs the 10 MHz loop on transistors, losing lock during an I_n pulse at three Carry phases, recorded in ``doc/start.md``: I_n was off within a clock and the loop locked again.
    * - X1
      - With the twin in every loop run, no row would hold the main function with ``gating`` as transistors, and a glitch of its cells could reach no row.
      - serious
@@ -132,6 +132,16 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - serious
      - The input source is the same trapezoid as a PWL with a breakpoint every 0.25 ns along each edge (``benches/include/bench_supply.sp``). No accuracy setting changed. The 9 MHz slow_cold run gave the same figures with and without it.
      - ``make -j6 loop-sweep``: 9.5, 10.5 and 10.8 MHz at slow_cold, with ``gating`` as transistors and as the twin, recorded in ``doc/twin.md``.
+   * - V8
+     - On the first extracted core the sources missed their settling rows (I_n 32% short 8 ns after turn-on at tt, I_p 1.1%). The switched source node carried 30 fF of wiring against the 5 fF estimate, and inverter outputs and select inputs ran beside the bias lines (up to 3.7 fF), so every switching kicked a bias line.
+     - serious
+     - The steering switch and clamp moved next to the main source (source node 6.7 to 7.9 fF), and the bias lines were routed apart from every switching net with supply tracks between. I_p and I_n turn-on then met their rows. I_n's residue after turn-off did not move (0.60% at tt and 0.85% at slow_cold on the extracted core, against 0.5%), and the schematic with the extracted capacitances added stays under 0.06%, so ``in_off_settle`` is missed on the extracted core and stands in ``signoff/pending``.
+     - ``ip_pulse`` and ``in_pulse`` on the extracted core at every corner; ``doc/notes/core_extraction.md``.
+   * - V9
+     - On the first extracted core no comparator decided correctly at 1 mV overdrive: the layout's asymmetries (drain, tail and strobe couplings a few tenths of a femtofarad apart) gave each a systematic offset of 2 to 6 mV.
+     - serious
+     - The comparator was redrawn symmetric about its centre line, with shields beside the drain and latch lines; most p and n couplings agree within 0.05 fF.
+     - ``comparator`` on the extracted core at every corner; ``doc/notes/comparator_layout_offset.md``.
    * - W1
      - The SNR budget quoted a floor while the row judges the worst of 8 input phases, and the behavioural loop already puts slow_cold at 79.9 dB before circuit noise.
      - serious
@@ -141,7 +151,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The CPU budget left out the extracted core and the model inside the loop benches.
      - moderate
      - The 9 MHz slow_cold run is timed on the extracted core in CI, and the README keeps the CI budget.
-     - The CI budget in the README, with the time of ``loop_9mhz`` at slow_cold on the extracted core.
+     - The CI budget in the README. In the 8-core CI run at c836b8a, ``loop_9mhz`` at slow_cold on the extracted core took 20.6 minutes, 1.1 for its delay run and 19.5 for the loop; run alone at the same commit it took 22.8 CPU minutes. On the schematic it took 10.8 minutes on one core of the 2-core run at d64aa21. The whole CI would take about 190 minutes on 2 cores, which stands in ``signoff/pending`` (``loop_run_time``).
    * - W3
      - A 50 kS/s decimator output puts its Nyquist frequency at the band edge.
      - serious

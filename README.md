@@ -20,35 +20,60 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone (8 cores) at commit ad81230, `signoff run signoff/groft.toml`, on the schematic netlists: transistors with junction areas and estimated wire loads, the loop logic in d_cosim. No layout exists yet, so no figure comes from an extracted layout, and none comes from the model, which does not exist yet. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
+Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME) at commit c836b8a: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads. No figure comes from the model, which does not exist yet. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
 
-| Row | Figure | Limit | `gating` | tt | slow_cold | fast_hot |
+| Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | transistors | 0.630 | 0.688 | 0.646 |
-| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | transistors | 0.071 | 0.111 | 0.230 |
-| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | transistors | 0.005 | 0.019 | 0.041 |
-| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | transistors | 0.061 | 0.025 | 0.188 |
-| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | transistors | 0.052 | 0.042 | 0.122 |
-| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | transistors | 0.013 | 0.051 | 0.022 |
-| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | transistors | 0.076 | 0.044 | 0.154 |
-| comparator_delay | `comparator.delay_ns` | 3 ns |  | 0.718 | 1.322 | 0.546 |
-| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV |  | 3.81 |  |  |
-| supply_current | `loop_10mhz.idd_ua` | 250 uA | transistors | 70.9 |  |  |
-| powerdown_current | `powerdown.ipd_ua` at 125 C | 5 uA | transistors | 0.409 | 0.098 | 1.698 |
-| loop_typical | `loop_10mhz.code_error` | 0.2 code | transistors | 0.025 |  |  |
-| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | twin | 0.021 | 0.010 | 0.052 |
-| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | twin | 0.011 | 0.020 | 0.011 |
-| twin_edge_mean | `gating.edge_mean_ps` | -20 to 20 ps | both | -4.65 | 4.86 | 1.76 |
-| twin_edge_largest | `gating.edge_largest_ps` | -100 to 100 ps | both | -6.02 | 5.04 | -2.74 |
-| gating_glitches | `gating.glitches` | 0 | transistors | 0 | 0 | 0 |
-| gating_half_select | `gating.in_other_max_v` | 0.12 V | transistors | 0.00002 | 0.00001 | 0.00005 |
-| model_agree_9mhz, model_agree_11mhz | `loop_*.model_error` | 0.15 code | twin | not measured (no model) | | |
+| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.709 | 0.823 | 0.658 |
+| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.080 | 0.246 | 0.165 |
+| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.026 | 0.056 | 0.086 |
+| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | extracted core | 0.037 | 0.016 | 0.134 |
+| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.062 | 0.158 | 0.263 |
+| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | **0.599** | **0.850** | 0.430 |
+| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.042 | 0.034 | 0.128 |
+| core_in_settle (`core.toml`) | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.062 | 0.158 | 0.263 |
+| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.795 | 1.504 | 0.600 |
+| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.02 |  |  |
+| supply_current | `loop_10mhz.idd_ua` | 250 uA | extracted core | 71.6 |  |  |
+| powerdown_current | `powerdown.ipd_ua` at 125 C | 5 uA | extracted core | 0.407 | 0.097 | 1.692 |
+| loop_typical | `loop_10mhz.code_error` | 0.2 code | extracted core | 0.025 |  |  |
+| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.010 | 0.021 | 0.010 |
+| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.011 | 0.011 | 0.011 |
+| twin_edge_mean | `gating.edge_mean_ps` | -20 to 20 ps | schematic, both forms | -4.65 | 4.86 | 1.76 |
+| twin_edge_largest | `gating.edge_largest_ps` | -100 to 100 ps | schematic, both forms | -6.02 | 5.04 | -2.74 |
+| gating_glitches | `gating.glitches` | 0 | schematic | 0 | 0 | 0 |
+| gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
+| model_agree_9mhz, model_agree_11mhz | `loop_*.model_error` | 0.15 code | | not measured (no model) | | |
 | snr | `model.snr_db` | 80 dB | | not measured (no model) | | |
 | logic_bench, logic_reset, flow rows | | | | not built | | |
 
-An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The `gating` column gives the form of `gating` in the runs of benches that hold it. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The loop benches also print the mean code, the first packet's polarity and length in clocks, and the taps at release. Every loop run started with the right polarity (I_p from the first input edge to the first Carry, 2.5 to 3.5 clocks). At release the taps depend on which tap `vsum` was preset to: `vlo` lay 10.6 mV (tt), 17.1 mV (slow_cold) and 5.4 mV (fast_hot) higher in the 9 MHz run, preset to `vlo`, than in the 11 MHz run, preset to `vhi`. The second plan review traces this to the count of 16 input periods, which ends too close to `ready` for the tap to recover, and it is listed in `signoff/pending`. The comparator offset was measured on the `vhi` comparator. What is not met or not built is listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending`: on the schematic `in_off_settle` was 0.013 to 0.051 %, and the extracted core's own analysis is in `doc/notes/core_extraction.md`. An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, and `core_in_settle` met at every corner.
 
-Not run yet: the corner crossings of each block, mismatch of the `vlo` and `vmid` comparators, `.noise` of any block, any extracted netlist, the model, the logic's flow, and transistor benches of a start-phase sweep and of a restart during an I_n pulse. The Icarus test of the logic (`make test`) covers the start-phase sweep, a stopped input and a restart on the logic alone.
+More figures of the same run:
+
+- Comparator offsets (V1), sigma of 30 mismatch samples at tt on the schematic: 2.87 mV (`vlo`), 4.44 mV (`vmid`), 4.02 mV (`vhi`, the row), with means of -0.52, -1.60 and 1.06 mV. `vhi` decides first in each trial; the others follow the kickback of the strobes before them, 3 clocks apart.
+- Source spread over the same 30 samples on the extracted core (`source_match`, rows of this project's own that gate nothing): I_p 1.997 uA with sigma/mean 1.04 %, I_n half A 2.288 uA with 0.74 %, half B 2.283 uA with 0.93 %, I_n over I_p 1.146 with 1.29 % (half A) and 1.20 % (half B).
+- `vsum` after release (V3), lowest to highest: 0.417 to 0.479 V (tt), 0.440 to 0.510 V (slow_cold), 0.387 to 0.457 V (fast_hot) at 9 MHz; 0.589 to 0.680, 0.631 to 0.715 and 0.539 to 0.638 V at 11 MHz; 0.517 to 0.577 V at 10 MHz (tt). All lie inside the 0.30 to 0.78 V that the sources are designed for.
+- Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.02, 1.79 and 3.51 fC/V at tt, slow_cold and fast_hot. The sums, 2.43, 2.42 and 4.20 fC/V, meet the 4 fC/V budget except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
+- Taps at release (V2): with 8 input periods counted, `vlo` lay 0.003 mV (tt), 3.35 mV (slow_cold) and -0.93 mV (fast_hot) higher in the 9 MHz run, preset to `vlo`, than in the 11 MHz run. It was 10.6, 17.1 and 5.4 mV with 16 periods. `vhi` lay 6.4, 9.9 and 6.0 mV lower in the 11 MHz run, preset to `vhi`. The rest is the slow recovery of the whole ladder string (`doc/notes/preset_tap.md`) and stands in `signoff/pending`.
+- Every loop run started with the right polarity, I_p from the first input edge to the first Carry for 2.5 to 3.6 clocks.
+- Both planted faults were caught: `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`, the OR gate of `dn_a` fed from the other half's hold) by `gating_half_select`, and `fault_layout` (`tests/faults/core_strobe_fold_via.patch`, a missing via in the folded strobe branch) by the core's LVS.
+
+Corner crossings, the start-phase sweep and the restart on transistors are recorded in `doc/crossings.md` and `doc/start.md`; both were run on the schematic core before it was drawn. Not run yet: `.noise` of any block, the model and the logic's flow.
+
+## Drawn core
+
+![Layout of the core](doc/core_layout.png)
+
+The core (`cells/core.spice`: both sources, the four 0.5 pF units of the summing capacitor, the three comparators with their input filters, and the preset switches) is drawn flat by one Magic script, `layout/core.tcl`, from the kit's device generators, with the kit's standard cells placed from the kit's own layouts. `make layout` writes `build/layout/core.gds`; the GDS is never committed. The core is 142 x 148 um.
+
+- `vsum` is a short trunk down the middle. The sources sit at the top, I_p centred and the two halves of `isrc_n` mirror images about the trunk, drawn by one procedure. The capacitor units sit on both sides of the trunk, which joins their top plates on TopMetal1, and the three comparators side by side at the bottom, left to right `vlo`, `vmid`, `vhi`.
+- The strobe reaches the three comparators from one point, with equal lengths (the middle branch is folded).
+- Each comparator's input pair is a common-centroid quad of its four fingers (A B B A) with dummies at both ends, its filter resistors and capacitors are matched pairs side by side, and the comparator is symmetric about its centre line down to the shields beside the drain and latch lines.
+- The main source devices have dummies at both ends. The bias lines are kept apart from every switching net by supply tracks.
+- Every port is labelled on metal in the top cell, in the schematic's order.
+
+`signoff/core.toml` signs the core off alone: DRC in the kit's deck, LVS against `core` and its children, and `core_in_settle` (I_n settling) on the extracted netlist with the schematic bias at every corner. In `signoff/groft.toml` the core names its layout, so every bench that instantiates `core` simulates Magic's extraction (capacitance only). The settling, wake-up and comparator-delay benches instantiate `core` with the schematic bias and ladder, and the loop benches simulate the extracted core with the rest as schematic. The two design failures met on the extracted core, the sources' switched nodes and bias couplings and the comparators' layout offset, are in `doc/notes/core_extraction.md` and `doc/notes/comparator_layout_offset.md`.
 
 ## Gating twin
 
@@ -60,35 +85,48 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | the main job: installs missing packages, builds the logic library, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `bash .ci/run` | the main job: installs missing packages, builds the logic libraries and the core's layout, runs the tests, then `signoff run` on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 | `make test` | the tests of the measurement code and the Icarus test of the loop logic; ends with `tests: N passed, N failed` |
 
-Longer runs are make targets outside CI, recorded in `doc/twin.md`: `make twin-10mhz` (the 10 MHz loop at tt with `gating` as transistors and as its twin) and `make -j6 loop-sweep` (the loop at 9.5, 10.5 and 10.8 MHz at slow_cold in both forms).
+Longer runs are make targets outside CI, whose results are recorded:
 
-`signoff` is a tool that the project needs; it comes with the machine image. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. While designing, `signoff sim signoff/groft.toml BENCH --corner tt` runs one bench.
+| Target | Runs | Record |
+|---|---|---|
+| `make twin-10mhz` | the 10 MHz loop at tt with `gating` as transistors and as its twin | `doc/twin.md` |
+| `make -j6 loop-sweep` | the loop at 9.5, 10.5 and 10.8 MHz at slow_cold in both forms | `doc/twin.md` |
+| `make -j5 crossings` | each block's shortest bench at three corners beyond the lock's | `doc/crossings.md` |
+| `make -j8 start-sweep` | the 9 MHz loop with eight input phases at release | `doc/start.md` |
+| `make -j3 restart` | the 10 MHz loop losing lock during an I_n pulse and restarting | `doc/start.md` |
+| `make layout-png` | the picture of the core's layout below, from the built GDS | `doc/core_layout.png` |
+
+`signoff` is a tool that the project needs; it comes with the machine image. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. While designing, `signoff sim signoff/groft.toml BENCH --corner tt` runs one bench, and `signoff extract signoff/core.toml core` writes the core's extracted netlist to `build/extracted/core.spice`. The layout needs Magic, Netgen, KLayout and python3 with the klayout module, which come with the machine image; `tools/setup.sh` checks for them.
 
 ## CI budget
 
-The budget below comes from the run folders of one run of `.ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME, at commit d64aa21, which ended with SIGNOFF OPEN and exit 0. That commit came before the input source gained its points along the edges, which add about 1.6% of timepoints to a loop run. Each time is one bench's run on one core, while the other core ran another bench. CPU time is close to these times, since every ngspice run holds one thread.
+The budget below comes from the run folders of the 8-core run of `.ci/run` at c836b8a, in a fresh clone with an empty HOME, which ended with exit 0 (SIGNOFF PASS for `core.toml`, SIGNOFF OPEN for `groft.toml`). Each time is one bench's runs, each on one core; every ngspice run holds one thread. The two configurations run side by side, so for the first 20 minutes more runs than cores were going. Three runs were repeated alone on this machine at the same commit to check the CPU time: `loop_9mhz` at slow_cold took 22.8 CPU minutes (20.6 in CI), `comparator` at tt 11.7 (13.1 in CI) and `in_pulse` at slow_cold 7.1 (9.9 in CI).
 
-| Bench | Runs | CPU minutes | Longest run |
-|---|---|---|---|
-| `loop_10mhz` (every cell as transistors, tt) | 1 | 38.6 | 38.6 |
-| `loop_9mhz` (twin, with its delay run) | 3 | 34.5 | 13.0 (tt) |
-| `loop_11mhz` (twin, with its delay run) | 3 | 31.4 | 12.0 (fast_hot) |
-| `comparator_offset` | 30 | 33.3 | 1.2 |
-| `gating` | 3 | 21.9 | 8.2 (slow_cold) |
-| `comparator` | 3 | 9.7 | 3.7 |
-| `powerdown` | 3 | 4.9 | 1.7 |
-| `in_pulse`, `ip_pulse`, `wake` | 9 | 3.9 | 0.9 |
-| all | 55 | 178.2 | |
+| Bench | Runs | Minutes in CI | Longest run | Minutes at d64aa21 (schematic) |
+|---|---|---|---|---|
+| `loop_10mhz` (every cell as transistors, tt) | 1 | 50.5 | 50.5 | 38.6 |
+| `loop_9mhz` (twin, with its delay run) | 3 | 61.1 | 20.6 (slow_cold) | 34.5 |
+| `loop_11mhz` (twin, with its delay run) | 3 | 56.3 | 19.2 (fast_hot) | 31.4 |
+| `comparator_offset` (three searches a sample) | 30 | 40.4 | 2.1 | 33.3 |
+| `comparator` | 3 | 38.0 | 13.1 | 9.7 |
+| `in_pulse`, `ip_pulse`, `wake` | 9 | 51.2 | 9.9 | 3.9 |
+| `gating` | 3 | 16.4 | 5.6 | 21.9 |
+| `powerdown` | 3 | 5.5 | 1.9 | 4.9 |
+| `source_match` | 30 | 4.3 | 0.2 | |
+| `fault_circuit` (`gating` again at every corner) | 3 | about 16 | 7 | |
+| `core.toml`: `in_pulse`, DRC, LVS, `fault_layout` | 3 | about 28 | 9.7 | |
+| all | | about 368 | | 178.2 |
 
 | Machine | Wall time of `.ci/run` | Aim |
 |---|---|---|
-| 2 cores (`taskset -c 0,1`), commit d64aa21 | 5594 s (93 minutes) | under 120 minutes |
-| 8 cores, commit ad81230 | 2725 s (45 minutes) | 30 minutes |
+| 8 cores, commit c836b8a | 4650 s (78 minutes) | 30 minutes |
+| 2 cores (`taskset -c 0,1`), estimated from the table | about 190 minutes | under 120 minutes |
+| 2 cores, commit d64aa21, schematic, measured | 5594 s (93 minutes) | under 120 minutes |
 
-On 2 cores the total CPU time sets the wall time, about 89 minutes of benches after 3 minutes of build and tests. signoff starts the benches in the order of the rows that they serve, so `loop_10mhz` starts after the 42 runs of the pulse and comparator benches (26 minutes in on 2 cores, 9 minutes on 8). On 8 cores that start and `loop_10mhz` itself set the wall time, which misses the 30-minute aim and stands in `signoff/pending` (`loop_run_time`). `loop_10mhz` was a command bench in the 2-core run and is a plain deck in the 8-core run, with the same netlist and figures.
+The extracted core doubled the cost. Magic extracts every finger as a device of its own, so the core carries about 400 PSP devices against about 170 on the schematic, and its 600 wiring capacitors add nodes. Every bench that instantiates the core now takes 1.5 to 13 times as long; the pulse benches, which ran the schematic sources alone, grew the most. On 8 cores `loop_10mhz` (50 minutes, started 20 minutes after CI began) sets the wall time. On 2 cores the sum of CPU time sets it, and the estimate is far over the 120-minute limit, so a 2-core CI machine would stop this run. This stands in `signoff/pending` (`loop_run_time`). The extraction with each device's fingers merged (about 160 devices) ran `in_pulse` 2.5 times as fast, but it moved I_n's residue after turn-off from 0.60 to 0.40 %, so it was not adopted (`doc/notes/core_extraction.md`).
 
 ## Departures from the architecture
 
@@ -104,9 +142,11 @@ On 2 cores the total CPU time sets the wall time, about 89 minutes of benches af
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block; `core`, `gating` and `groft` are the parents |
+| `layout/` | `core.tcl`, the Magic script that draws the core |
+| `tools/` | the package check, the d_cosim library's export list, and the script that draws the layout's PNG |
 | `rtl/` | loop logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | the twin of `gating`'s sequential cells and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts of the command benches of `signoff/groft.toml`, and their measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits, and the pending list |
-| `tests/` | tests of the measurement code and the logic |
-| `doc/` | the design review table, the twin's records (`twin.md`) and notes on design failures |
+| `signoff/` | the sign-off configurations (`groft.toml` for the macro, `core.toml` for the drawn core), the locked limits, and the pending list |
+| `tests/` | tests of the measurement code and the logic, and the planted faults (`tests/faults/`) |
+| `doc/` | the design review table, the records of the runs outside CI (`twin.md`, `crossings.md`, `start.md`), the layout's picture and notes on design failures |
