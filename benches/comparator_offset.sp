@@ -45,18 +45,17 @@ XR3 r3 q_vhi vdd 0 sg13g2_buf_1
 .control
 
 * Vectors made in the constants plot outlive each analysis.
-* Index 0 is vhi, 1 vmid and 2 vlo, in the order of the strobes.
+* Index 0 is vhi, 1 vmid and 2 vlo, in the order of the strobes. vector(3)
+* holds 0, 1 and 2, so every count and gap starts from 0*vector(3).
 setplot const
-let low = vector(3)
-let high = vector(3)
-let low = 0*low-25m
-let high = 0*high+25m
-let gaplow = vector(3)
-let gaphigh = vector(3)
-let ones = vector(3)
-let zeros = vector(3)
-let taps = vector(3)
-let trials = vector(3)
+let low = 0*vector(3)-25m
+let high = 0*vector(3)+25m
+let gaplow = 0*vector(3)
+let gaphigh = 0*vector(3)
+let ones = 0*vector(3)
+let zeros = 0*vector(3)
+let taps = 0*vector(3)
+let trials = 0*vector(3)
 let step = 0
 let index = 0
 let broken = 0

@@ -136,6 +136,11 @@ test offset-outside {an offset beyond the bracket gives no figure} -body {
     figure $output offset_mv
 } -result {}
 
+test offset-one-outside {one comparator beyond the bracket gives no figure for any} -body {
+    set output [simulate offset_one_outside comparator_offset.sp [stub 20m 0.8n 0.8n -0.1]]
+    list [figure $output offset_mv] [figure $output offset_mid_mv] [figure $output offset_lo_mv]
+} -result {{} {} {}}
+
 test offset-no-comparator {a deck without the comparator gives no figure} -body {
     set output [simulate offset_missing comparator_offset.sp ""]
     figure $output offset_mv
