@@ -170,19 +170,26 @@ proc pulse::judge {table name} {
         turn_off_fc [expr {1e15 * $turn_off}]]
 }
 
-proc pulse::pulse_figures {paths} {
-    if {[llength $paths] == 0} {
-        error "no tables given"
+# Figures of every select of one table, as a dict by select name
+proc pulse::table_figures {path} {
+    set table [table::load $path]
+    set selects [dict keys $table v(on*)]
+    if {[llength $selects] == 0} {
+        error "table $path has no select column"
     }
+    set result [dict create]
+    foreach name $selects {
+        dict set result $name [judge $table $name]
+    }
+    return $result
+}
+
+# Prints a line for each table and select and returns the worst figures.
+# judged holds a path and its table_figures for each table.
+proc pulse::report_worst {judged} {
     set worst [dict create on_error_pct 0.0 off_residue_pct 0.0 overshoot_fc 0.0]
-    foreach path $paths {
-        set table [table::load $path]
-        set selects [dict keys $table v(on*)]
-        if {[llength $selects] == 0} {
-            error "table $path has no select column"
-        }
-        foreach name $selects {
-            set figures [judge $table $name]
+    foreach {path selects} $judged {
+        dict for {name figures} $selects {
             puts [format "%s %s: on %.5g A, error %.4f %%, residue %.4f %%, overshoot %.4f fC, charge error at turn-on %+.4f fC and turn-off %+.4f fC" \
                 [file tail $path] $name [dict get $figures on_value] [dict get $figures on_error_pct] \
                 [dict get $figures off_residue_pct] [dict get $figures overshoot_fc] \
@@ -195,6 +202,17 @@ proc pulse::pulse_figures {paths} {
     return $worst
 }
 
+proc pulse::pulse_figures {paths} {
+    if {[llength $paths] == 0} {
+        error "no tables given"
+    }
+    set judged {}
+    foreach path $paths {
+        lappend judged $path [table_figures $path]
+    }
+    return [report_worst $judged]
+}
+
 # VSUM-DEPENDENT CHARGE
 # The charge of one packet in the source's own direction, on value over the
 # on-time plus the charge errors at turn-on and turn-off, is taken at two
@@ -205,8 +223,8 @@ proc pulse::packet_fc {figures on_time} {
         + [dict get $figures turn_off_fc]}
 }
 
-proc pulse::slope_figures {direction on_clocks low_level low_path high_level high_path} {
-    variable clock_hz
+# The sense of a source's direction, after the arguments are checked
+proc pulse::slope_sense {direction on_clocks low_level high_level} {
     switch -- $direction {
         into {set sense -1.0}
         out {set sense 1.0}
@@ -220,21 +238,22 @@ proc pulse::slope_figures {direction on_clocks low_level low_path high_level hig
     if {$on_clocks <= 0 || $high_level <= $low_level} {
         error "needs a positive on-time and a high level above the low level"
     }
+    return $sense
+}
+
+# low and high are the table_figures of the two levels
+proc pulse::slope_of {sense on_clocks low_level low high_level high} {
+    variable clock_hz
     set on_time [expr {$on_clocks / $clock_hz}]
     set span [expr {$high_level - $low_level}]
-    set low_table [table::load $low_path]
-    set high_table [table::load $high_path]
-    set selects [dict keys $low_table v(on*)]
-    if {[llength $selects] == 0} {
-        error "table $low_path has no select column"
-    }
-
     set worst ""
-    foreach name $selects {
-        set low [judge $low_table $name]
-        set high [judge $high_table $name]
-        set on_part [expr {$sense * 1e15 * ([dict get $high on_value] - [dict get $low on_value]) * $on_time / $span}]
-        set total [expr {$sense * ([packet_fc $high $on_time] - [packet_fc $low $on_time]) / $span}]
+    dict for {name low_figures} $low {
+        if {![dict exists $high $name]} {
+            error "the high level's table has no select $name"
+        }
+        set high_figures [dict get $high $name]
+        set on_part [expr {$sense * 1e15 * ([dict get $high_figures on_value] - [dict get $low_figures on_value]) * $on_time / $span}]
+        set total [expr {$sense * ([packet_fc $high_figures $on_time] - [packet_fc $low_figures $on_time]) / $span}]
         puts [format "%s: %+.3f fC/V, of which %+.3f from the on value over %.2f clocks" \
             $name $total $on_part $on_clocks]
         if {$worst eq "" || abs($total) > abs([dict get $worst slope_fc_per_v])} {
@@ -243,6 +262,11 @@ proc pulse::slope_figures {direction on_clocks low_level low_path high_level hig
         }
     }
     return $worst
+}
+
+proc pulse::slope_figures {direction on_clocks low_level low_path high_level high_path} {
+    set sense [slope_sense $direction $on_clocks $low_level $high_level]
+    return [slope_of $sense $on_clocks $low_level [table_figures $low_path] $high_level [table_figures $high_path]]
 }
 
 # WAKE-UP
@@ -306,23 +330,27 @@ proc pulse::wake_figures {path} {
     return [expr {1e6 * (max($ip, $in) - $release)}]
 }
 
+proc pulse::print_figures {figures} {
+    dict for {key value} $figures {
+        puts "$key = [format %.4f $value]"
+    }
+}
+
 proc pulse::main {mode args} {
     switch -- $mode {
         pulse {
-            set worst [pulse_figures $args]
-            foreach key {on_error_pct off_residue_pct overshoot_fc} {
-                puts "$key = [format %.4f [dict get $worst $key]]"
-            }
+            print_figures [pulse_figures $args]
         }
         source {
             if {[llength $args] != 6} {
                 error "source takes a direction, the on-time in clocks and two levels with their tables"
             }
-            main pulse [lindex $args 3] [lindex $args 5]
-            set worst [slope_figures {*}$args]
-            foreach key {slope_fc_per_v slope_on_fc_per_v slope_switching_fc_per_v} {
-                puts "$key = [format %.4f [dict get $worst $key]]"
-            }
+            lassign $args direction on_clocks low_level low_path high_level high_path
+            set sense [slope_sense $direction $on_clocks $low_level $high_level]
+            set low [table_figures $low_path]
+            set high [table_figures $high_path]
+            print_figures [report_worst [list $low_path $low $high_path $high]]
+            print_figures [slope_of $sense $on_clocks $low_level $low $high_level $high]
         }
         wake {
             if {[llength $args] != 1} {
