@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/groft.toml
 
-.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart signoff clean
+.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart model-blocks snr-carrier plots signoff clean
 
 all: cosim layout
 
@@ -118,6 +118,24 @@ build/crossings/%.log: $(COSIM_LIBS)
 	-grep -h "^\(edge_mean_ps\|edge_largest_ps\|glitches\|in_other_max_v\) = " build/crossings/$*/spec/*/*/command.log \
 		| sed "s/^/$(subst ., at ,$*): /" >> $@.part
 	mv $@.part $@
+
+# Model runs outside CI: the model's parameters at each corner, and the SNR
+# against carrier at tt for the datasheet (recorded in doc/datasheet.md).
+model-blocks: layout
+	for corner in tt slow_cold fast_hot; do \
+		$(SIGNOFF) sim benches/dev/model.toml model_blocks --corner $$corner --out build/model/blocks.$$corner || exit 1; \
+	done
+
+snr-carrier: layout
+	$(SIGNOFF) sim benches/dev/model.toml snr_carrier --corner tt --out build/model/carrier
+	grep -h "^carrier " build/model/carrier/spec/snr_carrier/tt/command.log > build/model/carrier.log
+	cat build/model/carrier.log
+
+# The datasheet's curves from the run folders of a whole signoff run of
+# groft.toml and from snr-carrier; needs matplotlib.
+RUN ?= build/signoff/groft
+plots:
+	python3 tools/datasheet_plots.py $(RUN) doc/plots build/model/carrier.log
 
 # TESTS
 # the measurement code and the logic, summed up in one closing line

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design, V7 from a loop run, and V8 and V9 from the first runs on the extracted core. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet" names the part of the work that will bring the test; such parts are listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design, V7 from a loop run, V8 and V9 from the first runs on the extracted core, and V10 from the model bench. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A 9 MHz start from ``vmid`` with c[n-1] = 1 rings ``vsum`` down to 0.32 V and slips cycles in some start phases.
      - serious
      - The logic counts clocks over 8 ``xin`` periods during the wait, picks the preset tap, seeds c[n-1], and places the first Carry 3 or 4 clocks after the first edge.
-     - ``loop_9mhz`` and ``loop_11mhz``; Icarus logic test at 9, 10 and 11 MHz. A start-phase sweep on the model is not yet built (logic bench).
+     - ``loop_9mhz`` and ``loop_11mhz``; Icarus logic test at 9, 10 and 11 MHz. ``logic_bench`` sweeps 12 input phases at release at 9, 10 and 11 MHz on the model.
    * - R4
      - A stopped input or one far outside 9 to 11 MHz gives a plausible code with no flag.
      - serious
      - The logic counts ``xin`` toggles minus Carry events; leaving -1 to +1, or 12 clocks without a toggle, drops ``valid`` and repeats the start.
-     - Icarus logic test (stopped input). The 8 and 14 MHz cases are not yet built (logic bench).
+     - Icarus logic test (stopped input); ``logic_bench`` on the model with a stopped input and at 8 and 14 MHz.
    * - R5
      - The I_n tail after the strobe, start transients and the resistor corner take ``vsum`` over 0.26 to 0.75 V, past the headroom budget.
      - moderate
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A source that steers its current to a fixed dump node moves up to 1.2 fC of ``vsum``-dependent charge per packet, a leak on the integrator.
      - serious
      - Each drain stays on ``vsum``, and each source is turned off at its cascode source by an auxiliary source and a clamp.
-     - Overshoot rows of ``ip_pulse`` and ``in_pulse`` at both ends of ``vsum``. The model's use of the charge is not yet built.
+     - Overshoot rows of ``ip_pulse`` and ``in_pulse`` at both ends of ``vsum``. The model takes the switching charge of each source at both ends of ``vsum`` from its block runs at every corner.
    * - R7
      - Comparator kickback of 6 to 14 fC shifts a tap with 2 pF of decoupling by up to 14 mV.
      - moderate
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - At the slow corner (k = 0.099) the SNR floor is about 80 dB, with 19% of input phases below it.
      - serious
      - No fix inside the specified I_p, C and Delta. The row is carried with the smallest margin, and the model reports the worst of 8 input phases with the median.
-     - Not yet (model).
+     - ``model`` at every corner (V10, W1).
    * - R9
      - A running clock in power-down and long-channel NMOS leakage exceed the 5 uA budget.
      - serious
@@ -142,11 +142,16 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - serious
      - The comparator was redrawn symmetric about its centre line, with shields beside the drain and latch lines; most p and n couplings agree within 0.05 fF.
      - ``comparator`` on the extracted core at every corner; ``doc/notes/comparator_layout_offset.md``.
+   * - V10
+     - The model bench measured the summing capacitance at 3.02 pF (tt), 3.30 pF (slow_cold) and 2.73 pF (fast_hot): the comparator filters add 0.95 pF to ``vsum``, so k is 0.55 to 0.81 of nominal in place of 0.8 to 1.3.
+     - moderate
+     - None. The model takes the measured C, and the SNR row is met at every corner; the filters stay, since they hold the kickback offset down (``doc/notes/summing_capacitance.md``).
+     - ``model`` at every corner, and ``make snr-carrier``.
    * - W1
      - The SNR budget quoted a floor while the row judges the worst of 8 input phases, and the behavioural loop already puts slow_cold at 79.9 dB before circuit noise.
      - serious
      - The plan budgets the worst phase and requires every change that moves the SNR to be checked at a second carrier.
-     - Not yet (model).
+     - ``model`` at every corner prints ``snr_db``, the worst of 8 input phases, and ``snr_median_db``; ``make snr-carrier`` gives the SNR at five carriers from 9.2 to 10.8 MHz, shown in the datasheet.
    * - W2
      - The CPU budget left out the extracted core and the model inside the loop benches.
      - moderate
@@ -156,7 +161,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A 50 kS/s decimator output puts its Nyquist frequency at the band edge.
      - serious
      - Decimate 20-fold to 100 kS/s, flat to 25 kHz and stopping from 75 kHz.
-     - Not yet (decimation filter).
+     - ``rtl/groft_decimator.sv`` against ``model/decimator.py`` bit for bit in ``tests/decimator.test``; ``model`` prints the SNR of the filter's output (``snr_decimated_db``) beside the code stream's.
    * - W4
      - The count of 16 input periods ends too close to ``ready`` for the preset tap to settle.
      - moderate
@@ -166,9 +171,9 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The model and the transistors need not share their first Carry events, and one differing decision moves the mean code by up to 0.25 code.
      - serious
      - Model noise off in these runs, the measured delays in, the first input edge after release mid-clock, and the preset tap settled (V2).
-     - Not yet (model).
+     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner. The preset tap still lies a few mV off at release (``preset_tap_shift``), so the codes part after about 11 Carry events while the mean codes agree (``doc/notes/model_first_carry.md``).
    * - W6
      - The model's capacitance was never measured.
      - moderate
      - C comes from the ramp of a known current on the core at each corner.
-     - Not yet (model).
+     - ``model`` and the loop benches measure C on the extracted core at their corner (``model_c_pf``), with the filter capacitance and time constant from the same ramp; V10.

@@ -33,6 +33,14 @@ proc rect {layer u1 v1 u2 v2} {
     paint $layer
 }
 
+proc unrect {layer u1 v1 u2 v2} {
+    set x1 [abs_x $u1]
+    set x2 [abs_x $u2]
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    box ${x1}um [abs_y [expr {min($v1, $v2)}]]um ${x2}um [abs_y [expr {max($v1, $v2)}]]um
+    erase $layer
+}
+
 proc hwire {layer u1 u2 v {width 0.3}} {
     set h [expr {$width / 2.0}]
     rect $layer $u1 [expr {$v - $h}] $u2 [expr {$v + $h}]
@@ -275,6 +283,29 @@ proc slice {prefix spec} {
     set vsum_bar [dict get $c bar]
     foreach s [dict get $c odds] {
         rect m1 [expr {$s - 0.1}] [lindex $vsum_bar 0] [expr {$s + 0.1}] 0.2
+    }
+
+    # An I_n half keeps its cascode source off vsum. The source bar runs on
+    # Metal3 instead of crossing the vsum stripes on Metal2, and the vsum bar
+    # next to the source stripe ends is left out, because the stripes already
+    # reach the vsum line below. The source node rises for about 12 ns after
+    # turn-off, and 0.57 fF to vsum made that rise a residue of 0.85 %.
+    if {$main eq "nmos"} {
+        set evens [dict get $c evens]
+        set odds [dict get $c odds]
+        set bar_m2 [dict get $c m2]
+        for {set k 0} {$k + 1 < [llength $evens]} {incr k} {
+            unrect m2 [expr {[lindex $evens $k] + 0.25}] [lindex $bar_m2 0] \
+                [expr {[lindex $evens $k+1] - 0.25}] [lindex $bar_m2 1]
+        }
+        foreach s $evens {
+            via_stack $s [mid $bar_m2] 0.3 metal3
+        }
+        hwire metal3 [lindex $evens 0] [lindex $evens end] [mid $bar_m2]
+        for {set k 0} {$k + 1 < [llength $odds]} {incr k} {
+            unrect m1 [expr {[lindex $odds $k] + 0.1}] [lindex $vsum_bar 0] \
+                [expr {[lindex $odds $k+1] - 0.1}] [lindex $vsum_bar 1]
+        }
     }
     set gate_v [mid [dict get $c gate]]
     hwire m1 $ugate [lindex [dict get $c stripes] 1] $gate_v 0.28

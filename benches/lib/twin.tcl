@@ -129,6 +129,18 @@ proc twin::expand {path} {
 # fails on a non-zero exit, on any error line in the log, and on a table that
 # ends before the stop time.
 proc twin::simulate {folder name title body table stop} {
+    set text [run_deck $folder $name $title $body]
+    set deck [file join $folder $name.sp]
+    set data [table::load [file join $folder $table]]
+    set last [lindex [table::column $data time] end]
+    if {$last < 0.999 * $stop} {
+        error "ngspice on $deck stopped at $last s, before $stop s"
+    }
+    return $text
+}
+
+# the run of twin::simulate without its table, for an analysis other than .tran
+proc twin::run_deck {folder name title body} {
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set stream [open $deck w]
@@ -154,11 +166,6 @@ proc twin::simulate {folder name title body table stop} {
         if {[regexp -line -- $pattern $text line]} {
             error "ngspice on $deck: [string trim $line]"
         }
-    }
-    set data [table::load [file join $folder $table]]
-    set last [lindex [table::column $data time] end]
-    if {$last < 0.999 * $stop} {
-        error "ngspice on $deck stopped at $last s, before $stop s"
     }
     return $text
 }
@@ -218,7 +225,7 @@ proc twin::delay_levels {} {
 # the nodes that the delay run saves, and those that its twin pass saves
 proc twin::delay_saves {} {
     variable outputs
-    set saves [concat {v(run) v(xdut.fin_i) v(xdut.xsequential.rst_n)} [output_saves]]
+    set saves [concat {v(run) v(fin) v(xdut.fin_i) v(xdut.xsequential.rst_n)} [output_saves]]
     foreach {node rise fall} $outputs {
         if {$node ne "xin"} {
             lappend saves v(xdut.$node)

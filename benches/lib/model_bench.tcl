@@ -1,0 +1,146 @@
+# The model bench: the model's parameters from block simulations at the
+# corner, then the model on the test signal at 8 input phases, and the SNR
+# of its code stream and of the decimation filter's output.
+#
+#   tclsh benches/lib/model_bench.tcl ?blocks|carriers?   (in a signoff command bench)
+#
+# "blocks" stops after the parameters. "carriers" runs the test signal at
+# other carriers in place of the 8 phases at 10 MHz, for the datasheet.
+
+source [file join [file dirname [info script]] model_params.tcl]
+source [file join [file dirname [info script]] pulse.tcl]
+
+namespace eval model_bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable phases 8
+    variable codes 131072
+    variable carrier_hz 10e6
+    variable deviation_hz 500e3
+    variable message_hz 12e3
+    variable carriers {9.2e6 9.6e6 10.0e6 10.4e6 10.8e6}
+    variable carrier_phases {0 2 4 6}
+}
+
+# WAKE
+# The wake deck of the wake_up row, run here again, since benches share no
+# results.
+proc model_bench::wake {folder} {
+    variable root
+    set lines [split [twin::expand [file join $root benches wake.sp]] \n]
+    set body [join [lsearch -all -inline -not -exact [lrange $lines 1 end] .end] \n]
+    twin::simulate $folder wake "GROFT model block run, wake" $body wake.dat 6.2e-6
+    return [dict create wake_ns [expr {[pulse::wake_figures [file join $folder wake.dat]] * 1e3}]]
+}
+
+# NOISE
+# The comparator's input noise from .noise, an estimate: the white density
+# of the input pair and filters referred to the input while the comparator
+# integrates, over the noise bandwidth of an integration as long as its
+# decision, 1 / (2 compare_ns).
+proc model_bench::noise {folder compare_ns} {
+    variable root
+    set body [twin::expand [file join $root benches model noise.sp]]
+    set log [twin::run_deck $folder noise "GROFT model block run, noise" $body]
+    if {![regexp -line {^inoise_density_v = (\S+)$} $log -> density] || ![string is double -strict $density]} {
+        error "the noise run printed no input noise density"
+    }
+    if {!($density > 0 && $density < 1e-3)} {
+        error "the noise run printed an input noise density of $density V per root hertz"
+    }
+    set bandwidth [expr {0.5 / ($compare_ns * 1e-9)}]
+    return [dict create noise_mv [expr {$density * sqrt($bandwidth) * 1e3}]]
+}
+
+proc model_bench::main {{stop ""}} {
+    variable root
+    variable phases
+    variable codes
+    variable carrier_hz
+    variable deviation_hz
+    variable message_hz
+    set folder $::env(SIGNOFF_DIR)
+    set vdd $::env(SIGNOFF_VDD)
+    file mkdir $folder
+
+    # PARAMETERS
+    twin::gating_run $folder delays transistors [twin::delay_levels] [twin::delay_saves]
+    set params [model_params::blocks $folder $vdd [file join $folder delays.dat] $twin::delay_pd_on]
+    set params [dict merge $params [wake $folder]]
+    set params [dict merge $params [noise $folder [dict get $params compare_ns]]]
+    foreach name {offset_lo_mv offset_mid_mv offset_hi_mv} {
+        dict set params $name 0.0
+    }
+    puts [model_params::report $params]
+    if {$stop eq "blocks"} {
+        return
+    }
+    if {$stop eq "carriers"} {
+        carriers $folder $params
+        return
+    }
+
+    # TEST SIGNAL
+    set streams {}
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set stream [file join $folder codes_$phase.txt]
+        set settings [dict create fin_hz $carrier_hz deviation_hz $deviation_hz message_hz $message_hz \
+            phase [expr {$phase / double($phases)}] first_ns 3.6 codes $codes out $stream seed [expr {$phase + 1}]]
+        set figures [model_params::run $folder $params $settings]
+        if {[dict get $figures model_releases] != 1 || [dict get $figures model_carry_events] != $codes} {
+            error "phase $phase: [dict get $figures model_releases] releases and [dict get $figures model_carry_events] Carry events"
+        }
+        lappend streams $stream
+    }
+
+    # SPECTRA
+    # the code stream, and the output of the decimation filter's reference,
+    # which the filter in logic matches bit for bit
+    puts [exec python3 [file join $root benches lib spectrum.py] codes {*}$streams 2>@1]
+    set outputs {}
+    foreach stream $streams {
+        set output [file rootname $stream].decimated.txt
+        exec python3 [file join $root model decimator.py] decimate $stream > $output 2>@1
+        lappend outputs $output
+    }
+    puts [exec python3 [file join $root benches lib spectrum.py] decimated {*}$outputs 2>@1]
+}
+
+# SNR AGAINST CARRIER
+# Lines "carrier HZ phase K: SNR" for the datasheet's curve.
+proc model_bench::carriers {folder params} {
+    variable root
+    variable phases
+    variable codes
+    variable carriers
+    variable carrier_phases
+    variable deviation_hz
+    variable message_hz
+    foreach carrier $carriers {
+        foreach phase $carrier_phases {
+            set stream [file join $folder codes_${carrier}_$phase.txt]
+            set settings [dict create fin_hz $carrier deviation_hz $deviation_hz message_hz $message_hz \
+                phase [expr {$phase / double($phases)}] first_ns 3.6 codes $codes out $stream seed [expr {$phase + 1}]]
+            set figures [model_params::run $folder $params $settings]
+            if {[dict get $figures model_releases] != 1} {
+                puts "carrier $carrier phase $phase: restarted"
+                continue
+            }
+            set output [exec python3 [file join $root benches lib spectrum.py] codes $stream 2>@1]
+            if {![regexp -line {^snr_db = (\S+)$} $output -> snr]} {
+                error "no SNR for carrier $carrier phase $phase: $output"
+            }
+            puts "carrier $carrier phase $phase: $snr"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ni {blocks carriers})} {
+        puts stderr "usage: tclsh model_bench.tcl ?blocks|carriers?"
+        exit 2
+    }
+    if {[catch {model_bench::main {*}$argv} message]} {
+        puts stderr "model_bench: $message"
+        exit 1
+    }
+}

@@ -97,6 +97,9 @@ Longer runs are make targets outside CI, whose results are recorded:
 | `make -j5 crossings` | each block's shortest bench at three corners beyond the lock's | `doc/crossings.md` |
 | `make -j8 start-sweep` | the 9 MHz loop with eight input phases at release | `doc/start.md` |
 | `make -j3 restart` | the 10 MHz loop losing lock during an I_n pulse and restarting | `doc/start.md` |
+| `make model-blocks` | the model's parameters alone, from its block runs at each corner | the log |
+| `make snr-carrier` | the model on the test signal at five carriers from 9.2 to 10.8 MHz, four input phases each, at tt | `doc/datasheet.md` |
+| `make plots RUN=FOLDER` | the datasheet's curves from the run folders of a whole `signoff run signoff/groft.toml` and from `make snr-carrier`; needs matplotlib | `doc/plots/` |
 | `make layout-png` | the picture of the core's layout below, from the built GDS | `doc/core_layout.png` |
 
 `signoff` is a tool that the project needs; it comes with the machine image. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. While designing, `signoff sim signoff/groft.toml BENCH --corner tt` runs one bench, and `signoff extract signoff/core.toml core` writes the core's extracted netlist to `build/extracted/core.spice`. The layout needs Magic, Netgen, KLayout and python3 with the klayout module, which come with the machine image; `tools/setup.sh` checks for them.
@@ -143,10 +146,11 @@ The extracted core doubled the cost. Magic extracts every finger as a device of 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block; `core`, `gating` and `groft` are the parents |
 | `layout/` | `core.tcl`, the Magic script that draws the core |
-| `tools/` | the package check, the d_cosim library's export list, and the script that draws the layout's PNG |
-| `rtl/` | loop logic in SystemVerilog and its d_cosim wrapper |
-| `model/` | the twin of `gating`'s sequential cells and its d_cosim wrapper |
-| `benches/` | ngspice decks and the scripts of the command benches of `signoff/groft.toml`, and their measurement scripts |
+| `tools/` | the package check, the d_cosim library's export list, and the scripts that draw the layout's PNG and the datasheet's curves |
+| `rtl/` | loop logic, the decimation filter and the logic's top in SystemVerilog, and the loop logic's d_cosim wrapper |
+| `model/` | the real-number model of the macro and its run harness, the numpy reference of the decimation filter, and the twin of `gating`'s sequential cells with its d_cosim wrapper |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script for the logic |
+| `benches/` | ngspice decks (the model's block runs under `benches/model/`), the scripts of the command benches of `signoff/groft.toml`, and their measurement scripts |
 | `signoff/` | the sign-off configurations (`groft.toml` for the macro, `core.toml` for the drawn core), the locked limits, and the pending list |
 | `tests/` | tests of the measurement code and the logic, and the planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the records of the runs outside CI (`twin.md`, `crossings.md`, `start.md`), the layout's picture and notes on design failures |
+| `doc/` | the datasheet, the design review table, the records of the runs outside CI (`twin.md`, `crossings.md`, `start.md`), the layout's picture, the datasheet's curves and notes on design failures |

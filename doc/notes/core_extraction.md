@@ -14,8 +14,8 @@ I_p still missed (0.89 to 1.38%). Adding the extracted node capacitances to the 
 
 The kick compensation device moved beside the steering switch, the routing channel was reordered so that no switching track lies next to a bias track, and supply tracks now run on each side of the select inputs. Every routed coupling from a switching net to a bias line fell under 0.2 fF. The couplings that remain come from inside the devices (drain bars over their own gate end caps, for example 4.3 fF from each I_n `gate_mid` to `vbp`). I_p then met all its rows: 0.08 to 0.25% at turn-on.
 
-## Still open: I_n after turn-off
+## Third fix: I_n after turn-off
 
-I_n's residue 8 ns after turn-off is 0.60% (tt) and 0.85% (slow_cold), against 0.5%, and 0.43% at fast_hot. Neither fix moved it. Adding the extracted capacitances of `source`, `gate`, `aux`, `aux_mid`, `gate_mid` and `drop`, and the couplings of `aux`, `aux_mid`, `gate_mid` and `source` to the bias lines, to the schematic one group at a time and all together left it under 0.06% at slow_cold. So the rest comes from something that the schematic does not model at all.
+I_n's residue 8 ns after turn-off was 0.60% (tt), 0.85% (slow_cold) and 0.43% (fast_hot), against 0.5%, and neither fix above moved it. Adding the extracted node capacitances and the couplings to the bias lines to the schematic left it under 0.06%, and the finger-merged extraction moved it by a third, which pointed at the rise of the switched `source` node after turn-off.
 
-One lead: Magic extracts each finger as a device of its own. The same extraction with the parallel fingers of each device merged into one device with `ng` fingers, summed width and summed junctions gave 0.40% at tt in place of 0.60%, and 1.1 fC less turn-on charge error, while a DC check of two fingers against one device of `ng=2` agreed to seven digits. The finger-level model therefore moves this figure by a third, and the merge was not adopted, since it would sign off a netlist that differs from the one extracted. The row stands in `signoff/pending` with its figures.
+The cause was a coupling of 0.57 fF from each half's `source` node to `vsum` inside the cascode, where the source bar crossed the `vsum` stripes on Metal2. The node rises for about 12 ns after turn-off on its 6 fF of wiring, and through that coupling its rise reached `vsum` as current. The source bar now runs on Metal3 and the `vsum` bar beside the source stripe ends is gone, which leaves 0.24 fF. The details, the schematic check that needed both the coupling and the wiring load, and the figures are in `doc/notes/in_off_residue.md`.
