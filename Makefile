@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/groft.toml
 
-.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart model-blocks snr-carrier plots signoff clean
+.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart model-blocks snr-carrier comparator-sweep plots signoff clean
 
 all: cosim layout
 
@@ -131,11 +131,17 @@ snr-carrier: layout
 	grep -h "^carrier " build/model/carrier/spec/snr_carrier/tt/command.log > build/model/carrier.log
 	cat build/model/carrier.log
 
+# The comparators' decision delay against overdrive on the extracted core at
+# tt, for the datasheet (make comparator-sweep, five runs side by side).
+comparator-sweep: layout
+	$(SIGNOFF) sim benches/dev/comparator.toml comparator_overdrive --corner tt \
+		--at overdrive=0.3m,1m,3m,10m,30m -j 5 --out build/comparator_sweep
+
 # The datasheet's curves from the run folders of a whole signoff run of
-# groft.toml and from snr-carrier; needs matplotlib.
+# groft.toml, from snr-carrier and from comparator-sweep; needs matplotlib.
 RUN ?= build/signoff/groft
 plots:
-	python3 tools/datasheet_plots.py $(RUN) doc/plots build/model/carrier.log
+	python3 tools/datasheet_plots.py $(RUN) doc/plots build/model/carrier.log build/comparator_sweep
 
 # TESTS
 # the measurement code and the logic, summed up in one closing line

@@ -145,13 +145,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - V10
      - The model bench measured the summing capacitance at 3.02 pF (tt), 3.30 pF (slow_cold) and 2.73 pF (fast_hot): the comparator filters add 0.95 pF to ``vsum``, so k is 0.55 to 0.81 of nominal in place of 0.8 to 1.3.
      - moderate
-     - None. The model takes the measured C, and the SNR row is met at every corner; the filters stay, since they hold the kickback offset down (``doc/notes/summing_capacitance.md``).
+     - None yet. The model takes the measured C; the filters stay, since they hold the kickback offset down (``doc/notes/summing_capacitance.md``). The SNR row misses at slow_cold and stands in ``signoff/pending`` (``doc/notes/snr_slow_cold.md``).
      - ``model`` at every corner, and ``make snr-carrier``.
    * - W1
      - The SNR budget quoted a floor while the row judges the worst of 8 input phases, and the behavioural loop already puts slow_cold at 79.9 dB before circuit noise.
      - serious
      - The plan budgets the worst phase and requires every change that moves the SNR to be checked at a second carrier.
-     - ``model`` at every corner prints ``snr_db``, the worst of 8 input phases, and ``snr_median_db``; ``make snr-carrier`` gives the SNR at five carriers from 9.2 to 10.8 MHz, shown in the datasheet.
+     - ``model`` at every corner prints ``snr_db``, the worst of 8 input phases, and ``snr_median_db``; ``make snr-carrier`` gives the SNR at five carriers from 9.2 to 10.8 MHz, shown in the datasheet. slow_cold misses (75.4 dB in the CI run at 602f72d) and stands in ``signoff/pending`` with the runs so far (``doc/notes/snr_slow_cold.md``).
    * - W2
      - The CPU budget left out the extracted core and the model inside the loop benches.
      - moderate

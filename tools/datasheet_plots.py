@@ -1,9 +1,10 @@
 """Draws the datasheet's curves from the run folders of a signoff run.
 
-    python3 tools/datasheet_plots.py RUN_FOLDER OUT_FOLDER [CARRIER_LOG]
+    python3 tools/datasheet_plots.py RUN_FOLDER OUT_FOLDER CARRIER_LOG SWEEP_FOLDER
 
-RUN_FOLDER is build/signoff/groft of a whole `signoff run signoff/groft.toml`.
-CARRIER_LOG is the output of `make snr-carrier`.
+RUN_FOLDER is build/signoff/groft of a whole `signoff run signoff/groft.toml`,
+CARRIER_LOG the output of `make snr-carrier` and SWEEP_FOLDER the run folder
+of `make comparator-sweep`.
 """
 import os
 import re
@@ -109,7 +110,7 @@ def loop(run, out):
 def model_spectrum(run, out):
     codes = np.loadtxt(os.path.join(folder(run, "model", "tt"), "codes_0.txt"))
     rate = 84e6 / (7 + codes.mean())
-    window = np.kaiser(len(codes), spectrum.KAISER_BETA)
+    window = np.kaiser(len(codes), spectrum.BETA)
     power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
     power /= power.max()
     frequency = np.arange(len(power)) * rate / len(codes)
@@ -161,17 +162,42 @@ def snr(run, out, carrier_log):
     save(fig, os.path.join(out, "snr.png"))
 
 
+# COMPARATOR
+def comparator(sweep, out):
+    points = []
+    for name in os.listdir(os.path.join(sweep, "spec", "comparator_overdrive")):
+        found = re.match(r"^tt_overdrive_(\S+)m$", name)
+        if not found:
+            continue
+        with open(os.path.join(sweep, "spec", "comparator_overdrive", name, "run.log")) as stream:
+            text = stream.read()
+        delays = re.findall(r"^delay_ns\s*=\s*(\S+)", text, re.M)
+        if not delays and "missed its decision" in text:
+            print(f"{name}: a comparator missed its decision, left out of the curve")
+            continue
+        if len(delays) != 1:
+            sys.exit(f"no delay in the sweep run {name}")
+        points.append((float(found.group(1)), float(delays[0])))
+    points.sort()
+    fig, axis = figure()
+    axis.semilogx([p[0] for p in points], [p[1] for p in points], "o-")
+    axis.set_xlabel("overdrive (mV)")
+    axis.set_ylabel("decision delay, worst of six (ns)")
+    axis.set_title("Comparators on the extracted core, tt")
+    save(fig, os.path.join(out, "comparator.png"))
+
+
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: python3 tools/datasheet_plots.py RUN_FOLDER OUT_FOLDER [CARRIER_LOG]")
-    run, out = sys.argv[1:3]
-    carrier_log = sys.argv[3] if len(sys.argv) == 4 else None
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 tools/datasheet_plots.py RUN_FOLDER OUT_FOLDER CARRIER_LOG SWEEP_FOLDER")
+    run, out, carrier_log, sweep = sys.argv[1:5]
     os.makedirs(out, exist_ok=True)
     pulses(run, out)
     wake(run, out)
     loop(run, out)
     model_spectrum(run, out)
     snr(run, out, carrier_log)
+    comparator(sweep, out)
 
 
 if __name__ == "__main__":

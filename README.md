@@ -1,6 +1,6 @@
 # GROFT
 
-GROFT (Gated Resonator-Output Frequency Transducer) is the analog hard macro of a resonant-sensor interface. It turns the sensor oscillator's 9 to 11 MHz square wave into a second-order noise-shaped 2-bit code stream at 84 MHz. It is a delta-sigma PLL on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V), from -40 to 125 C. It sleeps between readings and raises `ready` 192 clocks after power-down is released.
+GROFT (Gated Resonator-Output Frequency Transducer) is the analog hard macro of a resonant-sensor interface. It turns the sensor oscillator's 9 to 11 MHz square wave into a second-order noise-shaped 2-bit code stream at 84 MHz, and its decimation filter in logic turns the stream into frequency samples at 100 kS/s. It is a delta-sigma PLL on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V), from -40 to 125 C. It sleeps between readings and raises `ready` 192 clocks after power-down is released. The datasheet is `doc/datasheet.md`.
 
 ```
             +---------+  up       +-------------------------------+
@@ -20,46 +20,54 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME) at commit c836b8a: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads. No figure comes from the model, which does not exist yet. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
+Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME) at commit 602f72d: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
+
+That run did not end green. `snr` at slow_cold (75.42 dB) was not in `signoff/pending`, and `comparator` was stopped at its 15-minute limit at every corner, because `make comparator-sweep` and `make snr-carrier` ran on the same machine during the run's first 50 minutes (the bench took 13.1 minutes alone at c836b8a). `snr` now stands in `signoff/pending` with its analysis (`doc/notes/snr_slow_cold.md`), the comparator bench's limit is 30 minutes, and the comparator bench was rerun alone after the CI run (below). The whole CI was not run again after these two changes.
 
 | Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.709 | 0.823 | 0.658 |
-| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.080 | 0.246 | 0.165 |
-| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.026 | 0.056 | 0.086 |
+| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.7093 | 0.8226 | 0.6574 |
+| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.0807 | 0.2477 | 0.1627 |
+| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.0289 | 0.061 | 0.0857 |
 | ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | extracted core | 0.037 | 0.016 | 0.134 |
-| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.062 | 0.158 | 0.263 |
-| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | **0.599** | **0.850** | 0.430 |
-| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.042 | 0.034 | 0.128 |
-| core_in_settle (`core.toml`) | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.062 | 0.158 | 0.263 |
-| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.795 | 1.504 | 0.600 |
-| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.02 |  |  |
+| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.0629 | 0.1587 | 0.2376 |
+| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | 0.2156 | 0.2896 | 0.2018 |
+| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.0435 | 0.0355 | 0.1314 |
+| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.7951 (rerun) | 1.504 (rerun) | 0.6002 (rerun) |
 | supply_current | `loop_10mhz.idd_ua` | 250 uA | extracted core | 71.6 |  |  |
-| powerdown_current | `powerdown.ipd_ua` at 125 C | 5 uA | extracted core | 0.407 | 0.097 | 1.692 |
-| loop_typical | `loop_10mhz.code_error` | 0.2 code | extracted core | 0.025 |  |  |
-| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.010 | 0.021 | 0.010 |
-| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.011 | 0.011 | 0.011 |
+| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.02 |  |  |
+| powerdown_current | `powerdown.ipd_ua` | 5 uA | extracted core | 0.4069 | 0.09728 | 1.692 |
+| loop_typical | `loop_10mhz.code_error` | 0.2 code | extracted core | 0.0062 |  |  |
+| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.0208 | 0.0521 | 0.0208 |
+| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.0114 | 0.0199 | 0.0114 |
+| model_agree_9mhz | `loop_9mhz.model_error` | 0.15 code | extracted core, twin, and model | 0.0312 | 0.0625 | 0.0312 |
+| model_agree_11mhz | `loop_11mhz.model_error` | 0.15 code | extracted core, twin, and model | 0 | 0 | 0 |
+| snr | `model.snr_db` | 80 dB (at least) | model | 81.31 | 75.42 | 83.62 |
+| (median, not a row) | `model.snr_median_db` |  | model | 82.21 | 75.76 | 84.45 |
+| (decimated, not a row) | `model.snr_decimated_db` |  | model and filter reference | 81.61 | 75.66 | 83.84 |
 | twin_edge_mean | `gating.edge_mean_ps` | -20 to 20 ps | schematic, both forms | -4.65 | 4.86 | 1.76 |
 | twin_edge_largest | `gating.edge_largest_ps` | -100 to 100 ps | schematic, both forms | -6.02 | 5.04 | -2.74 |
 | gating_glitches | `gating.glitches` | 0 | schematic | 0 | 0 | 0 |
 | gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
-| model_agree_9mhz, model_agree_11mhz | `loop_*.model_error` | 0.15 code | | not measured (no model) | | |
-| snr | `model.snr_db` | 80 dB | | not measured (no model) | | |
-| logic_bench, logic_reset, flow rows | | | | not built | | |
+| logic_bench | `logic_bench.failures` | 0 | RTL around the model, Icarus | 0 | | |
+| logic_reset | `logic_reset.unknown_outputs` | 0 | RTL, Icarus | 0 | | |
+| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | 0 | | |
+| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
+| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
-Figures in bold miss their limit and stand in `signoff/pending`: on the schematic `in_off_settle` was 0.013 to 0.051 %, and the extracted core's own analysis is in `doc/notes/core_extraction.md`. An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, and `core_in_settle` met at every corner.
+The comparator delays marked "rerun" come from `signoff sim signoff/groft.toml comparator` at 602f72d after the CI run, alone on the machine (tt and slow_cold side by side, then fast_hot), with the bench's limit at 30 minutes: all three met, each run took 13 to 15 minutes.
+
+An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The model's SNR is given with the median of the 8 input phases and the SNR of the decimation filter's numpy reference on the same code streams, which the filter in logic matches bit for bit. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, `core_in_settle` met at every corner (0.063 to 0.238 %), and `fault_layout` caught.
 
 More figures of the same run:
 
-- Comparator offsets (V1), sigma of 30 mismatch samples at tt on the schematic: 2.87 mV (`vlo`), 4.44 mV (`vmid`), 4.02 mV (`vhi`, the row), with means of -0.52, -1.60 and 1.06 mV. `vhi` decides first in each trial; the others follow the kickback of the strobes before them, 3 clocks apart.
-- Source spread over the same 30 samples on the extracted core (`source_match`, rows of this project's own that gate nothing): I_p 1.997 uA with sigma/mean 1.04 %, I_n half A 2.288 uA with 0.74 %, half B 2.283 uA with 0.93 %, I_n over I_p 1.146 with 1.29 % (half A) and 1.20 % (half B).
-- `vsum` after release (V3), lowest to highest: 0.417 to 0.479 V (tt), 0.440 to 0.510 V (slow_cold), 0.387 to 0.457 V (fast_hot) at 9 MHz; 0.589 to 0.680, 0.631 to 0.715 and 0.539 to 0.638 V at 11 MHz; 0.517 to 0.577 V at 10 MHz (tt). All lie inside the 0.30 to 0.78 V that the sources are designed for.
-- Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.02, 1.79 and 3.51 fC/V at tt, slow_cold and fast_hot. The sums, 2.43, 2.42 and 4.20 fC/V, meet the 4 fC/V budget except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
-- Taps at release (V2): with 8 input periods counted, `vlo` lay 0.003 mV (tt), 3.35 mV (slow_cold) and -0.93 mV (fast_hot) higher in the 9 MHz run, preset to `vlo`, than in the 11 MHz run. It was 10.6, 17.1 and 5.4 mV with 16 periods. `vhi` lay 6.4, 9.9 and 6.0 mV lower in the 11 MHz run, preset to `vhi`. The rest is the slow recovery of the whole ladder string (`doc/notes/preset_tap.md`) and stands in `signoff/pending`.
-- Every loop run started with the right polarity, I_p from the first input edge to the first Carry for 2.5 to 3.6 clocks.
-- Both planted faults were caught: `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`, the OR gate of `dn_a` fed from the other half's hold) by `gating_half_select`, and `fault_layout` (`tests/faults/core_strobe_fold_via.patch`, a missing via in the folded strobe branch) by the core's LVS.
+- The model's parameters at each corner are in the datasheet. The summing capacitance with the comparator filters is 3.02 pF (tt), 3.30 pF (slow_cold) and 2.73 pF (fast_hot), so the loop gain is 0.55 to 0.81 of the planned value (`doc/notes/summing_capacitance.md`).
+- SNR against carrier at tt (`make snr-carrier`, model, worst of 4 input phases): 87.9 dB at 9.2 MHz, 87.7 at 9.6, 81.8 at 10.0, 83.7 at 10.4 and 88.8 at 10.8 MHz. 10 MHz is the worst carrier.
+- Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.01, 1.79 and 3.50 fC/V at tt, slow_cold and fast_hot. The sums, 2.42, 2.42 and 4.19 fC/V, meet the 4 fC/V budget except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
+- `in_off_settle` is met since the third attempt (`doc/notes/in_off_residue.md`): 0.216, 0.290 and 0.202 % in this run, against 0.60, 0.85 and 0.43 % at c836b8a.
+- Planted faults: `fault_logic` (`tests/faults/loop_filter_sign.patch`, the sign of the filter's second term flipped) by `logic_bench`, and `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`) by `gating_half_select`. `fault_circuit_model` is not built (`signoff/pending`).
 
-Corner crossings, the start-phase sweep and the restart on transistors are recorded in `doc/crossings.md` and `doc/start.md`; both were run on the schematic core before it was drawn. Not run yet: `.noise` of any block, the model and the logic's flow.
+Corner crossings, the start-phase sweep and the restart on transistors are recorded in `doc/crossings.md` and `doc/start.md`; both were run on the schematic core before it was drawn.
 
 ## Drawn core
 
@@ -99,37 +107,38 @@ Longer runs are make targets outside CI, whose results are recorded:
 | `make -j3 restart` | the 10 MHz loop losing lock during an I_n pulse and restarting | `doc/start.md` |
 | `make model-blocks` | the model's parameters alone, from its block runs at each corner | the log |
 | `make snr-carrier` | the model on the test signal at five carriers from 9.2 to 10.8 MHz, four input phases each, at tt | `doc/datasheet.md` |
-| `make plots RUN=FOLDER` | the datasheet's curves from the run folders of a whole `signoff run signoff/groft.toml` and from `make snr-carrier`; needs matplotlib | `doc/plots/` |
+| `make comparator-sweep` | the `comparator` deck at five overdrives from 0.3 to 30 mV on the extracted core at tt | `doc/datasheet.md` |
+| `make plots RUN=FOLDER` | the datasheet's curves from the run folders of a whole `signoff run signoff/groft.toml`, of `make snr-carrier` and of `make comparator-sweep`; needs matplotlib (`python3 -m pip install matplotlib`) | `doc/plots/` |
 | `make layout-png` | the picture of the core's layout below, from the built GDS | `doc/core_layout.png` |
 
 `signoff` is a tool that the project needs; it comes with the machine image. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. While designing, `signoff sim signoff/groft.toml BENCH --corner tt` runs one bench, and `signoff extract signoff/core.toml core` writes the core's extracted netlist to `build/extracted/core.spice`. The layout needs Magic, Netgen, KLayout and python3 with the klayout module, which come with the machine image; `tools/setup.sh` checks for them.
 
 ## CI budget
 
-The budget below comes from the run folders of the 8-core run of `.ci/run` at c836b8a, in a fresh clone with an empty HOME, which ended with exit 0 (SIGNOFF PASS for `core.toml`, SIGNOFF OPEN for `groft.toml`). Each time is one bench's runs, each on one core; every ngspice run holds one thread. The two configurations run side by side, so for the first 20 minutes more runs than cores were going. Three runs were repeated alone on this machine at the same commit to check the CPU time: `loop_9mhz` at slow_cold took 22.8 CPU minutes (20.6 in CI), `comparator` at tt 11.7 (13.1 in CI) and `in_pulse` at slow_cold 7.1 (9.9 in CI).
+The budget below comes from the run folders of the 8-core run of `.ci/run` at 602f72d, in a fresh clone with an empty HOME. Each time is one bench's runs, each on one core, from the first to the last file of its run folder; every ngspice run holds one thread. For the first 50 minutes of that run the machine also carried `make comparator-sweep` (five comparator decks) and `make snr-carrier`, so the times of the benches that ran then are longer than alone (`comparator` took 13.1 minutes at tt alone at c836b8a and was stopped at its 15-minute limit here at every corner).
 
-| Bench | Runs | Minutes in CI | Longest run | Minutes at d64aa21 (schematic) |
+| Bench | Runs | Minutes in CI | Longest run | Minutes at c836b8a |
 |---|---|---|---|---|
-| `loop_10mhz` (every cell as transistors, tt) | 1 | 50.5 | 50.5 | 38.6 |
-| `loop_9mhz` (twin, with its delay run) | 3 | 61.1 | 20.6 (slow_cold) | 34.5 |
-| `loop_11mhz` (twin, with its delay run) | 3 | 56.3 | 19.2 (fast_hot) | 31.4 |
-| `comparator_offset` (three searches a sample) | 30 | 40.4 | 2.1 | 33.3 |
-| `comparator` | 3 | 38.0 | 13.1 | 9.7 |
-| `in_pulse`, `ip_pulse`, `wake` | 9 | 51.2 | 9.9 | 3.9 |
-| `gating` | 3 | 16.4 | 5.6 | 21.9 |
-| `powerdown` | 3 | 5.5 | 1.9 | 4.9 |
-| `source_match` | 30 | 4.3 | 0.2 | |
-| `fault_circuit` (`gating` again at every corner) | 3 | about 16 | 7 | |
-| `core.toml`: `in_pulse`, DRC, LVS, `fault_layout` | 3 | about 28 | 9.7 | |
-| all | | about 368 | | 178.2 |
+| `loop_10mhz` (every cell as transistors, tt) | 1 | 69.6 | 69.6 | 50.5 |
+| `loop_9mhz` (twin, delay run, model's block runs and the model) | 3 | 108.1 | 36.1 | 61.1 |
+| `loop_11mhz` (the same) | 3 | 97.0 | 32.8 | 56.3 |
+| `model` (block runs, wake deck, 8 phases of 2^17 Carry events) | 3 | 60.2 | 20.5 | |
+| `comparator_offset` | 30 | 82.7 | 4.7 | 40.4 |
+| `comparator` | 3 | stopped at 15 each | | 38.0 |
+| `in_pulse`, `ip_pulse`, `wake` | 9 | 96.1 | 18.7 | 51.2 |
+| `flow` (stock OpenROAD flow, which ran on one core here) | 1 | 38.4 | 38.4 | |
+| `gating` | 3 | 27.8 | 9.9 | 16.4 |
+| `powerdown` | 3 | 8.9 | 3.0 | 5.5 |
+| `source_match` | 30 | 6.2 | 0.3 | 4.3 |
+| `logic_bench`, `logic_reset` | 2 | 0.4 | 0.3 | |
 
 | Machine | Wall time of `.ci/run` | Aim |
 |---|---|---|
+| 8 cores, commit 602f72d, with other runs beside it | 6977 s (116 minutes) | 30 minutes |
+| 2 cores (`taskset -c 0,1`), estimated from the sum of the bench times | over 200 minutes | under 120 minutes |
 | 8 cores, commit c836b8a | 4650 s (78 minutes) | 30 minutes |
-| 2 cores (`taskset -c 0,1`), estimated from the table | about 190 minutes | under 120 minutes |
-| 2 cores, commit d64aa21, schematic, measured | 5594 s (93 minutes) | under 120 minutes |
 
-The extracted core doubled the cost. Magic extracts every finger as a device of its own, so the core carries about 400 PSP devices against about 170 on the schematic, and its 600 wiring capacitors add nodes. Every bench that instantiates the core now takes 1.5 to 13 times as long; the pulse benches, which ran the schematic sources alone, grew the most. On 8 cores `loop_10mhz` (50 minutes, started 20 minutes after CI began) sets the wall time. On 2 cores the sum of CPU time sets it, and the estimate is far over the 120-minute limit, so a 2-core CI machine would stop this run. This stands in `signoff/pending` (`loop_run_time`). The extraction with each device's fingers merged (about 160 devices) ran `in_pulse` 2.5 times as fast, but it moved I_n's residue after turn-off from 0.60 to 0.40 %, so it was not adopted (`doc/notes/core_extraction.md`).
+The extracted core doubled the cost at c836b8a, and the model's block runs and its 8 phases of the test signal added about 100 CPU minutes (`model` and the model parts of the loop benches), the flow 20 to 30 minutes on 2 cores, and `make test` 9 minutes. On 8 cores `loop_10mhz` still sets the wall time. On 2 cores the sum sets it, which is far over CI's 120-minute limit; this stands in `signoff/pending` (`loop_run_time`). The extraction with each device's fingers merged ran `in_pulse` 2.5 times as fast, but it moved I_n's residue (`doc/notes/core_extraction.md`); with the third fix of that residue it would be worth another look.
 
 ## Departures from the architecture
 
@@ -139,6 +148,10 @@ The extracted core doubled the cost. Magic extracts every finger as a device of 
 - The loop benches keep the configuration's gear method and reltol of 1e-4, but restore ngspice's default analog truncation tolerance (`set xtrtol=7`), allow steps up to 5 ns and put 1 TOhm from every node to ground. The reasons are in `doc/notes/loop_run_time.md`.
 - The bench input is a PWL trapezoid with a breakpoint every 0.25 ns along each edge, in place of a pulse source, because on a plain pulse Newton diverged into NaN across the receiver's switching point (`doc/notes/input_edge_nan.md`).
 - The twin's delays are trimmed by a twin run on the delay run's levels, because the ideal ramps of the bridges left the clock-derived edges 10 to 20 ps early at slow_cold (`doc/twin.md`).
+- The decimation filter's comb sums five codes, ((1 - z^-5) / (1 - z^-1))^2 with a gain of 25, where the paper's loop sums four. A desired sample here spans five nominal Carry periods (42 / 8.4 clocks), and the comb's zeros must fall on the frequencies that the 2 MS/s resampling folds onto the band. With four codes the filter's output at 10 MHz lay up to 4.6 dB under the code stream's SNR in a behavioural test, with five it lay 0.3 to 0.6 dB above it.
+- The comparators' input filters add 0.95 pF to the summing capacitance, so the loop gain k is 0.55 to 0.81 of the planned value (`doc/notes/summing_capacitance.md`). The model measures the capacitance; the SNR row misses at slow_cold (`doc/notes/snr_slow_cold.md`).
+- The model takes the comparators' systematic offsets as zero (they lie under 1 mV on the extracted core) and starts from the tap as measured with the comparators strobing, without the tap's recovery after the preset (`doc/notes/model_first_carry.md`).
+- The model runs in Icarus. The comparator noise is an estimate from `.noise` of the input pair and filters, over the noise bandwidth of an integration as long as the decision.
 
 ## Layout of the repository
 

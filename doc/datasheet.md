@@ -53,7 +53,40 @@ The macro holds no feedback amplifier and no self-biased block. Its bias copies 
 
 The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, resistors and MIM capacitors at their worst case) and fast_hot (ff, 125 C, 1.32 V, best case).
 
-RESULTS_TABLE
+## Results
+
+The figures come from the CI run at commit 602f72d (`bash .ci/run` in a fresh clone on 8 cores), except the comparator delay, which that run stopped at its time limit and which was rerun alone afterwards with `signoff sim signoff/groft.toml comparator` at the same commit (marked "rerun"). The netlist column gives the level of each figure: "extracted core" is the capacitance extraction of the drawn core with the bias, ladder and gating on the schematic, "schematic" has junction areas and estimated wire loads, and "model" is the real-number model with its parameters from block runs at the same corner. An empty cell is a corner at which the specification does not hold that row. The rows `twin_edge_mean` to `gating_half_select` are the project's own checks of the gating twin.
+
+| Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.7093 | 0.8226 | 0.6574 |
+| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.0807 | 0.2477 | 0.1627 |
+| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.0289 | 0.061 | 0.0857 |
+| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | extracted core | 0.037 | 0.016 | 0.134 |
+| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.0629 | 0.1587 | 0.2376 |
+| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | 0.2156 | 0.2896 | 0.2018 |
+| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.0435 | 0.0355 | 0.1314 |
+| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.7951 (rerun) | 1.504 (rerun) | 0.6002 (rerun) |
+| supply_current | `loop_10mhz.idd_ua` | 250 uA | extracted core | 71.6 |  |  |
+| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.02 |  |  |
+| powerdown_current | `powerdown.ipd_ua` | 5 uA | extracted core | 0.4069 | 0.09728 | 1.692 |
+| loop_typical | `loop_10mhz.code_error` | 0.2 code | extracted core | 0.0062 |  |  |
+| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.0208 | 0.0521 | 0.0208 |
+| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.0114 | 0.0199 | 0.0114 |
+| model_agree_9mhz | `loop_9mhz.model_error` | 0.15 code | extracted core, twin, and model | 0.0312 | 0.0625 | 0.0312 |
+| model_agree_11mhz | `loop_11mhz.model_error` | 0.15 code | extracted core, twin, and model | 0 | 0 | 0 |
+| snr | `model.snr_db` | 80 dB (at least) | model | 81.31 | 75.42 | 83.62 |
+| (median, not a row) | `model.snr_median_db` |  | model | 82.21 | 75.76 | 84.45 |
+| (decimated, not a row) | `model.snr_decimated_db` |  | model and filter reference | 81.61 | 75.66 | 83.84 |
+| twin_edge_mean | `gating.edge_mean_ps` | -20 to 20 ps | schematic, both forms | -4.65 | 4.86 | 1.76 |
+| twin_edge_largest | `gating.edge_largest_ps` | -100 to 100 ps | schematic, both forms | -6.02 | 5.04 | -2.74 |
+| gating_glitches | `gating.glitches` | 0 | schematic | 0 | 0 | 0 |
+| gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
+| logic_bench | `logic_bench.failures` | 0 | RTL around the model, Icarus | 0 | | |
+| logic_reset | `logic_reset.unknown_outputs` | 0 | RTL, Icarus | 0 | | |
+| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | 0 | | |
+| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
+| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
 ## Model
 
@@ -71,14 +104,77 @@ RESULTS_TABLE
 | Gating delays (`fin` to `up` and `xin`, clock to `up`, `dn_a`, `dn_b` and `strobe`) | the transistor delay run of `gating` |
 | Wake time | the wake-up deck |
 
-The comparator noise is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred density of the input pair and filters is read at 10 MHz, with the tail on and the drains held, and taken over the noise bandwidth of an integration as long as the decision, 1 / (2 t_d). The model draws the noise from a seeded generator. The comparators' systematic offsets are taken as zero: on the extracted core every comparator decided a 1 mV overdrive correctly at every corner (`comparator`), so they lie under 1 mV.
+The comparator noise is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred density of the input pair and filters is read at 10 MHz, with the tail on and the drains held, and taken over the noise bandwidth of an integration as long as the decision, 1 / (2 t_d). The model draws the noise from a seeded generator. The comparators' systematic offsets are taken as zero: on the extracted core every comparator decided a 1 mV overdrive correctly at every corner (`comparator`), so they lie under 1 mV, and at tt one of them missed 0.3 mV (`make comparator-sweep`).
 
-MODEL_TABLE
+The parameters that the model bench measured in the CI run at 602f72d (`model`, block runs on the extracted core with the schematic bias, ladder and gating):
+
+| Parameter | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Summing capacitance with filters | pF | 3.016 | 3.3 | 2.734 |
+| Filter capacitance on vsum | pF | 0.9545 | 1.044 | 0.8703 |
+| One filter's time constant | ns | 3.169 | 3.775 | 2.654 |
+| I_p at vsum 0.30 V | uA | 1.999 | 1.934 | 2.102 |
+| I_p at vsum 0.78 V | uA | 1.997 | 1.93 | 2.1 |
+| I_p switching charge per packet, 0.30 V | fC | -5.304 | -5.966 | -3.876 |
+| I_p switching charge per packet, 0.78 V | fC | -5.367 | -6.037 | -3.965 |
+| I_n half A at 0.30 V | uA | 2.278 | 2.221 | 2.335 |
+| I_n half A at 0.78 V | uA | 2.292 | 2.234 | 2.358 |
+| I_n half B at 0.30 V | uA | 2.278 | 2.222 | 2.335 |
+| I_n half B at 0.78 V | uA | 2.292 | 2.235 | 2.357 |
+| I_n half A charge by the strobe beyond its on-value, 0.30 V | fC | -8.407 | -8.768 | -7.907 |
+| I_n half A rest of the packet beyond its on-value, 0.30 V | fC | 1.113 | 1.258 | 1.411 |
+| vlo | V | 0.4513 | 0.4797 | 0.4249 |
+| vmid | V | 0.5517 | 0.5864 | 0.5194 |
+| vhi | V | 0.6522 | 0.6933 | 0.6141 |
+| Comparator delay, strobe to q | ns | 0.4406 | 0.814 | 0.3766 |
+| Comparator input noise sigma (.noise estimate) | mV | 0.6462 | 0.4373 | 0.7789 |
+| fin to up | ns | 0.5438 | 0.8981 | 0.3663 |
+| clock to up | ns | 0.6472 | 1.044 | 0.4599 |
+| clock to dn_a rising | ns | 0.6219 | 1.001 | 0.4384 |
+| falling clock to strobe rising | ns | 0.505 | 0.7986 | 0.3615 |
+| Wake time | ns | 709.3 | 822.6 | 657.4 |
+
+The switching charges are the charge that a packet delivers beyond its on-value times the width of its select at the core's input. Their negative sign is mostly the sources' turn-on delay.
 
 ## Curves
 
-CURVES
+The curves are drawn by `make plots` (`tools/datasheet_plots.py`) from the run folders of the CI run named under Results, and from `make snr-carrier`.
+
+![I_p and I_n pulses](plots/source_pulses.png)
+
+I_p and I_n on the extracted core at tt, with `vsum` held at 0.30 and 0.78 V: the last 20 clocks of each pulse deck, the train of packets as in lock.
+
+![Wake-up](plots/wake.png)
+
+Both sources after `pd` falls, over their final values, at each corner (extracted core, schematic bias).
+
+![Loop after release](plots/loop_release.png)
+
+The code and `vsum` of the 10 MHz loop after release, every cell as transistors, at tt.
+
+![Model spectrum](plots/model_spectrum.png)
+
+The model's code stream for the test signal at tt (input phase 0), with the 25 kHz band. The message sits at 12 kHz and the shaped noise rises at 40 dB a decade above the band.
+
+![SNR against input phase and carrier](plots/snr.png)
+
+Left: the SNR in 25 kHz at each of the 8 input phases, at each corner, from the model bench. Right: the worst and median of 4 input phases at five carriers at tt, from `make snr-carrier`. The carrier of 10 MHz is the worst, because 84 / 10 = 8.4 clocks puts the input edges on only five sub-clock phases, so the quantisation error forms tones.
+
+![Layout of the core](core_layout.png)
+
+The drawn core, 142 x 148 um.
+
+![Comparator decision against overdrive](plots/comparator.png)
+
+The worst decision delay of the three comparators (rising and falling) on the extracted core at tt, from `make comparator-sweep`, which runs the `comparator` deck at 0.3, 1, 3, 10 and 30 mV of overdrive: 0.80 ns at 1 mV, 0.74 ns at 3 mV, 0.69 ns at 10 mV and 0.66 ns at 30 mV. At 0.3 mV one comparator decided the wrong way, so its systematic offset lies between 0.3 and 1 mV.
 
 ## Open items
 
-OPEN_ITEMS
+These stand in `signoff/pending`:
+
+- The SNR row misses at slow_cold (75.4 dB against 80 dB in the model); the figure moved by 11 dB with the timing of the model's clock, and the cause is not yet found (`doc/notes/snr_slow_cold.md`).
+- `vsum`-dependent charge of the sources is 4.19 fC/V at fast_hot, over the 4 fC/V budget (about 0.1 dB of in-band noise).
+- The preset taps sit a few mV off at release, because the ladder string recovers slowly after `vsum` moves onto a tap. The model starts from the settled tap.
+- `gating` leaks 1.0 uA at fast_hot in power-down, a third of the leakage budget; the power-down row is met with 1.69 uA.
+- No planted circuit fault yet moves a model figure out of its row.
+- The whole CI takes longer than its 30-minute aim on 8 cores and would not finish in 120 minutes on 2 cores.

@@ -8,8 +8,8 @@ Each comparator's input sits behind 10 kOhm on its own 0.3 pF, which was added t
 
 ## Effect
 
-The model takes the measured C, so the SNR row sees it. The row is met at every corner with the lower k (`model`, 8 input phases, worst phase): 82.5 dB (tt), 84.4 dB (slow_cold) and 85.8 dB (fast_hot), from the runs recorded in the README. The behavioural loop of the architecture put slow_cold at the limit with 0.8 of nominal k, but the SNR at a rational carrier is set by tones that depend on where the mean I_p on-time falls between the input's sub-clock phases, and the measured switching charges move that on-time. A lower k alone does not lower the figure here.
+The model takes the measured C, so the SNR row sees it. In the CI run at 602f72d the row gave 81.31 dB (tt), 75.42 dB (slow_cold) and 83.62 dB (fast_hot) for the worst of 8 input phases. The slow_cold figure depends on the timing of the model's clock against the input (`doc/notes/snr_slow_cold.md`), so the lower k is not shown to be its cause. The SNR at a rational carrier is set by tones that depend on where the mean I_p on-time falls between the input's sub-clock phases, and the measured switching charges move that on-time, so a lower k alone need not lower the figure.
 
 ## Fix
 
-None was made. Moving the filters off `vsum`, or shrinking the summing capacitor to 1.05 pF so that the total is 2 pF, would restore the planned k. The first brings back the kickback offset, and the second departs from the 2 pF summing capacitor of the specification. Both would move the SNR, which is met. The datasheet shows the SNR against carrier so that a carrier whose tones fall worse is visible.
+None was made. Moving the filters off `vsum`, or shrinking the summing capacitor to 1.05 pF so that the total is 2 pF, would restore the planned k. The first brings back the kickback offset, and the second departs from the 2 pF summing capacitor of the specification. Either is a candidate attempt for the SNR row once the cause of the slow_cold figure is known. The datasheet shows the SNR against carrier so that a carrier whose tones fall worse is visible.
