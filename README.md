@@ -22,7 +22,7 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME) at commit 602f72d: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
 
-That run did not end green. `snr` at slow_cold (75.42 dB) was not in `signoff/pending`, and `comparator` was stopped at its 15-minute limit at every corner, because `make comparator-sweep` and `make snr-carrier` ran on the same machine during the run's first 50 minutes (the bench took 13.1 minutes alone at c836b8a). `snr` now stands in `signoff/pending` with its analysis (`doc/notes/snr_slow_cold.md`), the comparator bench's limit is 30 minutes, and the comparator bench was rerun alone after the CI run (below). The whole CI was not run again after these two changes.
+That run did not end green. `snr` at slow_cold (75.42 dB) was not in `signoff/pending`, and `comparator` was stopped at its 15-minute limit at every corner, because `make comparator-sweep` and `make snr-carrier` ran on the same machine during the run's first 50 minutes (the bench took 13.1 minutes alone at c836b8a). `snr` now stands in `signoff/pending` with its analysis (`doc/notes/snr_slow_cold.md`), the comparator bench's limit is 30 minutes, and the comparator bench was rerun after the CI run stopped it (below). The whole CI was not run again after these two changes.
 
 | Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ That run did not end green. `snr` at slow_cold (75.42 dB) was not in `signoff/pe
 | flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
 | flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
-The comparator delays marked "rerun" come from `signoff sim signoff/groft.toml comparator` at 602f72d after the CI run, alone on the machine (tt and slow_cold side by side, then fast_hot), with the bench's limit at 30 minutes: all three met, each run took 13 to 15 minutes.
+The comparator delays marked "rerun" come from `signoff sim signoff/groft.toml comparator` at 602f72d after the comparator benches of the CI run had stopped, with the bench's limit at 30 minutes (tt and slow_cold side by side while the CI run's last benches still ran, then fast_hot after it ended): all three met, each run took 13 to 15 minutes.
 
 An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The model's SNR is given with the median of the 8 input phases and the SNR of the decimation filter's numpy reference on the same code streams, which the filter in logic matches bit for bit. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, `core_in_settle` met at every corner (0.063 to 0.238 %), and `fault_layout` caught.
 

@@ -55,7 +55,7 @@ The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, resistors and MI
 
 ## Results
 
-The figures come from the CI run at commit 602f72d (`bash .ci/run` in a fresh clone on 8 cores), except the comparator delay, which that run stopped at its time limit and which was rerun alone afterwards with `signoff sim signoff/groft.toml comparator` at the same commit (marked "rerun"). The netlist column gives the level of each figure: "extracted core" is the capacitance extraction of the drawn core with the bias, ladder and gating on the schematic, "schematic" has junction areas and estimated wire loads, and "model" is the real-number model with its parameters from block runs at the same corner. An empty cell is a corner at which the specification does not hold that row. The rows `twin_edge_mean` to `gating_half_select` are the project's own checks of the gating twin.
+The figures come from the CI run at commit 602f72d (`bash .ci/run` in a fresh clone on 8 cores), except the comparator delay, which that run stopped at its time limit and which was rerun afterwards with `signoff sim signoff/groft.toml comparator` at the same commit (marked "rerun"). The netlist column gives the level of each figure: "extracted core" is the capacitance extraction of the drawn core with the bias, ladder and gating on the schematic, "schematic" has junction areas and estimated wire loads, and "model" is the real-number model with its parameters from block runs at the same corner. An empty cell is a corner at which the specification does not hold that row. The rows `twin_edge_mean` to `gating_half_select` are the project's own checks of the gating twin.
 
 | Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
