@@ -9,6 +9,20 @@ namespace eval model_params {
     variable levels {0.30 030 0.78 078}
     variable cause_window 1.5e-9   ;# an edge follows its cause within this
     variable strobe_settle 20e-9   ;# the filters settle this long after a strobe
+    variable ramp_from 300e-9      ;# the known current starts here in the ramp run
+}
+
+# the strobe intervals of the ramp, each as the time that the filters have
+# settled after its strobe and the time just before its next strobe
+proc model_params::ramp_intervals {strobes} {
+    variable strobe_settle
+    variable ramp_from
+    set intervals {}
+    foreach strobe $strobes next [lrange $strobes 1 end] {
+        if {$next eq "" || $strobe < $ramp_from} continue
+        lappend intervals [list [expr {$strobe + $strobe_settle}] [expr {$next - 1e-9}]]
+    }
+    return $intervals
 }
 
 # BLOCK RUNS
@@ -105,7 +119,6 @@ proc model_params::sources {table vdd suffix} {
 # changes after it.
 proc model_params::ramp {table vdd} {
     variable clock_hz
-    variable strobe_settle
     set times [table::column $table time]
     set vsum [table::column $table v(vsum)]
     set result [dict create]
@@ -115,12 +128,9 @@ proc model_params::ramp {table vdd} {
     }
 
     set strobes [table::crossings $times [table::column $table v(strobe)] [expr {$vdd / 2}] rise]
-    set ramp_from 300e-9
     set slopes {}
-    foreach strobe $strobes next [lrange $strobes 1 end] {
-        if {$next eq "" || $strobe < $ramp_from} continue
-        set from [expr {$strobe + $strobe_settle}]
-        set to [expr {$next - 1e-9}]
+    foreach interval [ramp_intervals $strobes] {
+        lassign $interval from to
         lappend slopes [expr {([table::value_at $times $vsum $to] - [table::value_at $times $vsum $from]) / ($to - $from)}]
     }
     if {[llength $slopes] < 2} {
@@ -157,17 +167,14 @@ proc model_params::ramp {table vdd} {
 # the slope, at the end of each strobe interval of the ramp. With the
 # resistor, it gives the filter capacitance of the three comparators.
 proc model_params::filter {table vdd resistance_ohm} {
-    variable strobe_settle
     set times [table::column $table time]
     set vsum [table::column $table v(vsum)]
     set strobes [table::crossings $times [table::column $table v(strobe)] [expr {$vdd / 2}] rise]
     set constants {}
     foreach index {0 1 2} {
         set node [table::column $table v(xdut.xcmp${index}_gatep)]
-        foreach strobe $strobes next [lrange $strobes 1 end] {
-            if {$next eq "" || $strobe < 300e-9} continue
-            set from [expr {$strobe + $strobe_settle}]
-            set to [expr {$next - 1e-9}]
+        foreach interval [ramp_intervals $strobes] {
+            lassign $interval from to
             set slope [expr {([table::value_at $times $vsum $to] - [table::value_at $times $vsum $from]) / ($to - $from)}]
             if {$slope <= 0} {
                 error "vsum does not rise under the known current"
