@@ -11,8 +11,10 @@ source [file join [file dirname [info script]] .. benches lib pulse.tcl]
 #   residue   = exp(-8)               (0.0335 %)
 #   overshoot = kick * 2 ns * (1 - exp(-20)) for a positive kick
 # A second select "on_b", when asked for, turns on 30 ns after each "on"
-# pulse ends, for 20 ns, with 1 uA of its own.
-proc pulse_table {name kick {with_b 0} {hold 1.2e-6}} {
+# pulse ends, for 20 ns, with 1 uA of its own. A spike, when asked for, adds
+# its height for 1 ns after each turn-off, so its charge above the on value
+# is spike * 1 ns - 2 uA * exp(-1) * 1 ns.
+proc pulse_table {name kick {with_b 0} {hold 1.2e-6} {spike 0.0}} {
     set path [makeFile {} $name]
     set stream [open $path w]
     set header "time isource v(on)"
@@ -37,6 +39,9 @@ proc pulse_table {name kick {with_b 0} {hold 1.2e-6}} {
                 set current [expr {2e-6 + $kick * exp(-($time - $start) / 2e-9)}]
             } elseif {$time >= $stop && $time < $start + 110e-9} {
                 set current [expr {2e-6 * exp(-($time - $stop) / 1e-9)}]
+                if {$time < $stop + 1e-9} {
+                    set current [expr {$current + $spike}]
+                }
                 if {$with_b && $time >= $stop + 30e-9 && $time < $stop + 50e-9} {
                     set on_b 1.2
                     set current [expr {$current + 1e-6}]
@@ -90,7 +95,29 @@ test pulse-5 {the other select gets its own on value from its first pulse} -body
     pulse::judge [table::load [pulse_table paired.dat 0.0 1]] v(on_b)
 } -returnCodes error -match glob -result {*less than 1 us*}
 
+test spike-1 {a spike at turn-off gives its height and its charge above the on value} -body {
+    set figures [pulse::judge [table::load [pulse_table spike.dat 0.0 0 1.2e-6 10e-6]] v(on)]
+    list [near [dict get $figures spike_ua] 10.0 0.02] \
+        [near [dict get $figures spike_fc] [expr {10.0 - 2.0 * exp(-1)}] 0.08] \
+        [near [dict get $figures off_residue_pct] [expr {100 * exp(-8)}] 0.05]
+} -result {1 1 1}
+
+test spike-2 {a plain turn-off has no spike} -body {
+    set figures [pulse::judge [table::load [pulse_table plain.dat 0.0]] v(on)]
+    list [expr {abs([dict get $figures spike_ua]) < 1e-3}] [expr {[dict get $figures spike_fc] < 1e-3}]
+} -result {1 1}
+
 # WORST OF SEVERAL TABLES
+test worst-3 {the larger spike is reported whichever table comes first} -body {
+    set small [pulse_table small_spike.dat 0.0 0 1.2e-6 4e-6]
+    set large [pulse_table large_spike.dat 0.0 0 1.2e-6 12e-6]
+    set first [pulse::pulse_figures [list $small $large]]
+    set second [pulse::pulse_figures [list $large $small]]
+    list [near [dict get $first spike_ua] 12.0 0.02] [near [dict get $second spike_ua] 12.0 0.02] \
+        [near [dict get $first spike_fc] [expr {12.0 - 2.0 * exp(-1)}] 0.08] \
+        [near [dict get $second spike_fc] [expr {12.0 - 2.0 * exp(-1)}] 0.08]
+} -match glob -result {1 1 1 1} -output *
+
 test worst-1 {the larger kick is reported whichever table comes first} -body {
     set small [pulse_table small.dat 0.1e-6]
     set large [pulse_table large.dat 0.3e-6]

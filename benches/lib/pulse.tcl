@@ -119,7 +119,8 @@ proc pulse::intervals {times select} {
 }
 
 # Figures of one select column: the on value from its first hold, then the
-# error, residue and overshoot of its last pulse. The next turn-on is the
+# error, residue and overshoot of its last pulse, and the spike at its
+# turn-off (peak and charge above the on value until judging starts). The next turn-on is the
 # first rise of any select after that pulse, or else the end of the table.
 proc pulse::judge {table name} {
     variable settle
@@ -156,6 +157,11 @@ proc pulse::judge {table name} {
     set on_points [window $times $current [expr {$on + $settle}] [expr {$off - $edge}]]
     set off_points [window $times $current [expr {$off + $settle}] [expr {$next - $edge}]]
     set edge_points [window $times $current $on [expr {$off - $edge}]]
+    set spike_points [window $times $current [expr {$off - $edge}] [expr {$off + $settle}]]
+    set peak $on_value
+    foreach {time value} $spike_points {
+        set peak [expr {max($peak, $value)}]
+    }
     set middle [expr {0.5 * ($on + $off)}]
     set rise_points [window $times $current [expr {$on - $edge}] $middle]
     set fall_points [window $times $current $middle [expr {$next - $edge}]]
@@ -167,7 +173,9 @@ proc pulse::judge {table name} {
         off_residue_pct [expr {100.0 * [largest_deviation $off_points 0.0] / $on_value}] \
         overshoot_fc [expr {1e15 * [area_above $edge_points $on_value]}] \
         turn_on_fc [expr {1e15 * $turn_on}] \
-        turn_off_fc [expr {1e15 * $turn_off}]]
+        turn_off_fc [expr {1e15 * $turn_off}] \
+        spike_ua [expr {1e6 * ($peak - $on_value)}] \
+        spike_fc [expr {1e15 * [area_above $spike_points $on_value]}]]
 }
 
 # Figures of every select of one table, as a dict by select name
@@ -187,13 +195,14 @@ proc pulse::table_figures {path} {
 # Prints a line for each table and select and returns the worst figures.
 # judged holds a path and its table_figures for each table.
 proc pulse::report_worst {judged} {
-    set worst [dict create on_error_pct 0.0 off_residue_pct 0.0 overshoot_fc 0.0]
+    set worst [dict create on_error_pct 0.0 off_residue_pct 0.0 overshoot_fc 0.0 spike_ua 0.0 spike_fc 0.0]
     foreach {path selects} $judged {
         dict for {name figures} $selects {
-            puts [format "%s %s: on %.5g A, error %.4f %%, residue %.4f %%, overshoot %.4f fC, charge error at turn-on %+.4f fC and turn-off %+.4f fC" \
+            puts [format "%s %s: on %.5g A, error %.4f %%, residue %.4f %%, overshoot %.4f fC, charge error at turn-on %+.4f fC and turn-off %+.4f fC, spike at turn-off %.3f uA and %.4f fC" \
                 [file tail $path] $name [dict get $figures on_value] [dict get $figures on_error_pct] \
                 [dict get $figures off_residue_pct] [dict get $figures overshoot_fc] \
-                [dict get $figures turn_on_fc] [dict get $figures turn_off_fc]]
+                [dict get $figures turn_on_fc] [dict get $figures turn_off_fc] \
+                [dict get $figures spike_ua] [dict get $figures spike_fc]]
             foreach key [dict keys $worst] {
                 dict set worst $key [expr {max([dict get $worst $key], [dict get $figures $key])}]
             }
