@@ -20,9 +20,9 @@ XBIAS vdd 0 iref pd vbp vbpc vbn vbnc vhi bias
 XRL1 vhi vmid 0 rppd w=1u l=38.4u b=0
 XRL2 vmid vlo 0 rppd w=1u l=38.4u b=0
 XRL3 vlo 0 0 rppd w=1u l=172.8u b=0
-XCL1 vhi 0 cap_cmim w=21.1u l=21.1u
-XCL2 vmid 0 cap_cmim w=21.1u l=21.1u
-XCL3 vlo 0 cap_cmim w=21.1u l=21.1u
+XCL1 vhi 0 cap_cmim w=11.2u l=11.2u
+XCL2 vmid 0 cap_cmim w=11.2u l=11.2u
+XCL3 vlo 0 cap_cmim w=11.2u l=11.2u
 
 * SELECTS
 * one source on at a time, through the kit buffers

@@ -17,10 +17,13 @@ XR12 low7 low8 vss rppd w=1u l=19.2u b=0 ; 5 kOhm unit
 XR13 low8 vss vss rppd w=1u l=19.2u b=0 ; 5 kOhm unit
 
 * TAP CAPACITORS
-* Each tap carries a third of the 2 pF summing capacitor, so that kickback moves it as far as vsum.
-XC1 vhi vss cap_cmim w=21.1u l=21.1u ; 0.67 pF
-XC2 vmid vss cap_cmim w=21.1u l=21.1u ; 0.67 pF
-XC3 vlo vss cap_cmim w=21.1u l=21.1u ; 0.67 pF
+* Each tap carries a third of the main summing capacitor, without the filters,
+* because vsum takes three comparator kicks and each tap one. Both filter nodes
+* then move alike at the strobe, and the smaller cap shortens the tap's recovery
+* after a preset move.
+XC1 vhi vss cap_cmim w=11.2u l=11.2u ; 0.19 pF
+XC2 vmid vss cap_cmim w=11.2u l=11.2u ; 0.19 pF
+XC3 vlo vss cap_cmim w=11.2u l=11.2u ; 0.19 pF
 
 * WIRING
 XCW1 vhi vss cparasitic c=10f

@@ -922,8 +922,10 @@ proc preset_switch {name x0 y0 dir bottom} {
 
 # SUMMING CAPACITOR AND SWITCHES
 proc capacitor {x y {prefix cap}} {
+    set plate 9.7
+    set unit [expr {$plate + 1.2}]    ;# generator's Metal5 frame around the plate
     set width 42.0
-    set height 51.4
+    set height [expr {2 * $unit + 12.6}]
     set centre [expr {$x + $width / 2.0}]
     set left $x
     set right [expr {$x + $width}]
@@ -933,22 +935,23 @@ proc capacitor {x y {prefix cap}} {
     frame 0 0
 
     # Capacitor units, two on each side of the trunk, plates 1 um apart
-    set unit 19.4
     set column 0
     foreach side {-1 1} {
         set near [expr {$centre + $side * 0.5}]
-        set far [expr {$centre + $side * 19.9}]
+        set far [expr {$centre + $side * (0.5 + $unit)}]
         foreach row {0 1} {
             incr column
             device ${prefix}_cs$column cap_cmim [expr {min($near, $far)}] \
-                [expr {$cap_bottom + $row * ($unit + 1.0)}] {} w 18.2 l 18.2
+                [expr {$cap_bottom + $row * ($unit + 1.0)}] {} w $plate l $plate
         }
         rect metal5 $near [expr {$cap_bottom + $unit}] $far [expr {$cap_bottom + $unit + 1.0}]
 
-        # bottom plates down to the vss rail
+        # bottom plates out and down to the vss rail, clear of the switch row
         set drop [expr {$centre + $side * 18.65}]
         via_stack $drop [expr {$y + 7.9}] 1.6 metal5
         rect metal5 [expr {$drop - 0.95}] [expr {$y + 7.9}] [expr {$drop + 0.95}] $cap_bottom
+        rect metal5 [expr {$centre + $side * 3.0}] [expr {$cap_bottom - 1.9}] \
+            [expr {$drop + $side * 0.95}] [expr {$cap_bottom + 0.6}]
         rect metal2 [expr {$drop - 0.5}] [expr {$rail - 0.2}] [expr {$drop + 0.5}] [expr {$y + 7.9}]
         via1 $drop $rail 0.3 0.3 0
     }
@@ -1290,7 +1293,6 @@ proc supply_stub {x y y2} {
 
 proc core {} {
     set edge 71.0
-    set top 148.0
 
     # PARTS
     set gap 1.0
@@ -1299,7 +1301,9 @@ proc core {} {
         dict set cmp $tap [comparator XCMP${index}_ $x 0]
     }
     set cap [capacitor -21.0 46.5 XC]
-    set src [sources -65.88 99.9]
+    set sources_y [expr {[lindex [dict get $cap bbox] 3] + 2.0}]
+    set src [sources -65.88 $sources_y]
+    set top [expr {$sources_y + 48.1}]
 
     # STROBE
     # One feed point at (0, 34.5). Each outer branch runs 42.4 um on Metal3 and

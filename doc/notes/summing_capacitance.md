@@ -12,4 +12,15 @@ The model takes the measured C, so the SNR row sees it. In the CI run at 602f72d
 
 ## Fix
 
-None was made. Moving the filters off `vsum`, or shrinking the summing capacitor to 1.05 pF so that the total is 2 pF, would restore the planned k. The first brings back the kickback offset, and the second departs from the 2 pF summing capacitor of the specification. Either is a candidate attempt for the SNR row once the cause of the slow_cold figure is known. The datasheet shows the SNR against carrier so that a carrier whose tones fall worse is visible.
+The design point moved to the slow corner. The loop gain must be at least 1.0 of nominal at slow_cold and at most 1.6 at fast_hot, with the filters counted in C and with I_p, I_n and Delta unchanged. From the runs above, k x C is 1.82 pF at slow_cold and 2.21 pF at fast_hot, and C at those corners is 1.093 and 0.904 of its value at tt, so the whole summing capacitance at tt must lie between about 1.53 and 1.66 pF. This departs from the specification's 2 pF.
+
+We cut the main capacitor to four cap_cmim units of 9.7 um square (0.57 pF), placed as before on both sides of the `vsum` trunk. The ladder's tap capacitors went down to 11.2 um square (0.19 pF), a third of the main capacitor, so that the taps and `vsum` still move alike under the comparators' kicks (three on `vsum`, one on each tap). The bench stand-ins of the ladder in `in_pulse`, `ip_pulse`, `wake` and `source_match` carry the same tap capacitors. The core is now 142 x 131 um.
+
+`signoff sim benches/dev/model.toml model_blocks` on the redrawn, extracted core gave these figures, with I_p interpolated at the middle tap and Delta half the span of the outer taps:
+
+| Corner | C (pF) | I_p (uA) | Delta (mV) | k over nominal |
+|---|---|---|---|---|
+| slow_cold | 1.742 | 1.931 | 106.7 | 1.039 |
+| fast_hot | 1.450 | 2.100 | 94.5 | 1.532 |
+
+A first try with 9.6 um units (0.56 pF) gave 1.047 and 1.544, with less margin at fast_hot. The tt corner was not run for this note.
