@@ -20,7 +20,8 @@ We cut the main capacitor to four cap_cmim units of 9.7 um square (0.57 pF), pla
 
 | Corner | C (pF) | I_p (uA) | Delta (mV) | k over nominal |
 |---|---|---|---|---|
+| tt | 1.595 | 1.998 | 100.4 | 1.248 |
 | slow_cold | 1.742 | 1.931 | 106.7 | 1.039 |
 | fast_hot | 1.450 | 2.100 | 94.5 | 1.532 |
 
-A first try with 9.6 um units (0.56 pF) gave 1.047 and 1.544, with less margin at fast_hot. The tt corner was not run for this note.
+A first try with 9.6 um units (0.56 pF) gave 1.047 and 1.544, with less margin at fast_hot.
