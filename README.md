@@ -6,7 +6,7 @@ GROFT (Gated Resonator-Output Frequency Transducer) is the analog hard macro of 
             +---------+  up       +-------------------------------+
  fin ──1k──>|         |---------->| isrc_p (2.000 uA)             |
  clk ──────>| gating  |  dn_a/b   | isrc_n (2 x 2.286 uA halves)  |──┐
- pd ───────>|         |---------->|          vsum ── 2 pF cap_cmim |  │ q[2:0]
+ pd ───────>|         |---------->|      vsum ── 0.57 pF cap_cmim |  │ q[2:0]
             |  FF_in  |  strobe   | 3 x comparator (StrongARM)    |──┼──────> loop logic
             | FF_carry|---------->| preset switches               |  │         (groft_loop.sv,
             +---------+           +-------------------------------+  │          d_cosim)
@@ -73,7 +73,7 @@ Corner crossings, the start-phase sweep and the restart on transistors are recor
 
 ![Layout of the core](doc/core_layout.png)
 
-The core (`cells/core.spice`: both sources, the four 0.5 pF units of the summing capacitor, the three comparators with their input filters, and the preset switches) is drawn flat by one Magic script, `layout/core.tcl`, from the kit's device generators, with the kit's standard cells placed from the kit's own layouts. `make layout` writes `build/layout/core.gds`; the GDS is never committed. The core is 142 x 148 um.
+The core (`cells/core.spice`: both sources, the four 0.143 pF units of the main summing capacitor, the three comparators with their input filters, and the preset switches) is drawn flat by one Magic script, `layout/core.tcl`, from the kit's device generators, with the kit's standard cells placed from the kit's own layouts. `make layout` writes `build/layout/core.gds`; the GDS is never committed. The core is 142 x 131 um.
 
 - `vsum` is a short trunk down the middle. The sources sit at the top, I_p centred and the two halves of `isrc_n` mirror images about the trunk, drawn by one procedure. The capacitor units sit on both sides of the trunk, which joins their top plates on TopMetal1, and the three comparators side by side at the bottom, left to right `vlo`, `vmid`, `vhi`.
 - The strobe reaches the three comparators from one point, with equal lengths (the middle branch is folded).
@@ -149,7 +149,7 @@ The extracted core doubled the cost at c836b8a, and the model's block runs and i
 - The bench input is a PWL trapezoid with a breakpoint every 0.25 ns along each edge, in place of a pulse source, because on a plain pulse Newton diverged into NaN across the receiver's switching point (`doc/notes/input_edge_nan.md`).
 - The twin's delays are trimmed by a twin run on the delay run's levels, because the ideal ramps of the bridges left the clock-derived edges 10 to 20 ps early at slow_cold (`doc/twin.md`).
 - The decimation filter's comb sums five codes, ((1 - z^-5) / (1 - z^-1))^2 with a gain of 25, where the paper's loop sums four. A desired sample here spans five nominal Carry periods (42 / 8.4 clocks), and the comb's zeros must fall on the frequencies that the 2 MS/s resampling folds onto the band. With four codes the filter's output at 10 MHz lay up to 4.6 dB under the code stream's SNR in a behavioural test, with five it lay 0.3 to 0.6 dB above it.
-- The comparators' input filters add 0.95 pF to the summing capacitance, so the loop gain k is 0.55 to 0.81 of the planned value (`doc/notes/summing_capacitance.md`). The model measures the capacitance; the SNR row misses at slow_cold (`doc/notes/snr_slow_cold.md`).
+- The main summing capacitor is 0.57 pF (four 0.143 pF units), not the specification's 2 pF. The comparators' input filters (10 kOhm on 0.3 pF each) settle within a clock, so every packet charges them too, and the summing capacitance is about 1.6 pF in all at tt. With the specification's I_p, I_n and Delta this puts the loop gain k at 1.04 of nominal at slow_cold and 1.53 at fast_hot. The SNR row holds at every corner only with k at least 1.0 of nominal at the slow corner, where 2 pF in all would give about 0.83 (`doc/notes/summing_capacitance.md`). Each ladder tap carries a third of the main capacitor (0.19 pF), so that the comparators' kicks move `vsum` and the taps alike.
 - The model takes the comparators' systematic offsets as zero (they lie under 1 mV on the extracted core) and starts from the tap as measured with the comparators strobing, without the tap's recovery after the preset (`doc/notes/model_first_carry.md`).
 - The model runs in Icarus. The comparator noise is an estimate from `.noise` of the input pair and filters, over the noise bandwidth of an integration as long as the decision.
 

@@ -6,7 +6,7 @@ GROFT (Gated Resonator-Output Frequency Transducer) is the analog hard macro of 
             +---------+  up       +-------------------------------+
  fin ──1k──>|         |---------->| isrc_p (2.000 uA)             |
  clk ──────>| gating  |  dn_a/b   | isrc_n (2 x 2.286 uA halves)  |──┐
- pd ───────>|         |---------->|          vsum ── 2 pF cap_cmim |  │ q[2:0]
+ pd ───────>|         |---------->|      vsum ── 0.57 pF cap_cmim |  │ q[2:0]
             |  FF_in  |  strobe   | 3 x comparator (StrongARM)    |──┼──> groft_loop ──> code, valid
             | FF_carry|---------->| preset switches               |  │         │
             +---------+           +-------------------------------+  │         v
@@ -162,7 +162,7 @@ Left: the SNR in 25 kHz at each of the 8 input phases, at each corner, from the 
 
 ![Layout of the core](core_layout.png)
 
-The drawn core, 142 x 148 um.
+The drawn core, 142 x 131 um.
 
 ![Comparator decision against overdrive](plots/comparator.png)
 
