@@ -65,7 +65,7 @@ The power-down current of `gating` alone (`ipd_gating_na`) is averaged over one 
 
 ## The 10 MHz comparison
 
-`make twin-10mhz` runs the 10 MHz loop at tt with `gating` as transistors and as the twin, and prints `vsum` at each strobe in both runs and the first Carry event whose code differs. While the codes agree, a constant edge error adds up at every Carry (20 ps of I_p is 0.04 fC, 0.02 mV on 2 pF), so the codes may part late without fault. A difference before Carry 9 would point at the twin.
+`make twin-10mhz` runs the 10 MHz loop at tt with `gating` as transistors and as the twin, and prints `vsum` at each strobe in both runs and the first Carry event whose code differs. While the codes agree, a constant edge error adds up at every Carry (20 ps of I_p is 0.04 fC, 0.025 mV on 1.6 pF), so the codes may part late without fault. A difference before Carry 9 would point at the twin.
 
 We ran it at commit ecbc54f (`signoff sim benches/dev/twin.toml twin_10mhz --corner tt`, one core, on a machine shared with other runs). It then ran `benches/loop_10mhz.sp`. The target now runs `benches/dev/loop_10mhz.sp`, the same input and stop time without the supply current, because `loop_10mhz.sp` has become a plain deck that includes `gating` as transistors itself. Both runs released at the same time, gave the same taps at release and the same first packet (3.107 clocks), and every one of the 40 Carry events had the same code, so `first_code_difference = 0`. `vsum` at each strobe differed by at most 0.022 mV, with no drift: the difference at strobe 40 was -0.016 mV.
 
