@@ -44,6 +44,10 @@ module groft_model (
     real offset_lo_mv   = 0.0;     // comparator trip point less its tap
     real offset_mid_mv  = 0.0;
     real offset_hi_mv   = 0.0;
+    real release_tap    = 1.0;     // preset tap of the run, 0 to 2 for vlo to vhi
+    real release_mv     = 0.0;     // vsum just after release less that tap settled
+    real recover_mv     = 0.0;     // the tap just after release less its settled value
+    real recover_ns     = 1.0;     // time constant of the tap's return
     real filter_pf      = 0.9;     // the comparators' filter capacitance on vsum, all three
     real filter_ns      = 3.0;     // one comparator's filter resistor times its node capacitance
     real noise_mv       = 0.0;     // comparator input noise sigma, 0 turns it off
@@ -96,6 +100,10 @@ module groft_model (
         load("offset_lo_mv", offset_lo_mv);
         load("offset_mid_mv", offset_mid_mv);
         load("offset_hi_mv", offset_hi_mv);
+        load("release_tap", release_tap);
+        load("release_mv", release_mv);
+        load("recover_mv", recover_mv);
+        load("recover_ns", recover_ns);
         load("filter_pf", filter_pf);
         load("filter_ns", filter_ns);
         load("noise_mv", noise_mv);
@@ -230,15 +238,53 @@ module groft_model (
 
     // PRESET
     // The preset switch holds vsum on its tap; its 10 ns settling is left out.
+    // At release vsum keeps the tap's value of that moment, which differs
+    // from the settled tap while the ladder recovers from the move. The
+    // switch's charge kicks the tap as it opens, so the tap starts from a
+    // value of its own and returns with recover_ns.
+    int  held = -1;          // tap under the preset, -1 for none
+    int  last_held = -1;
+    int  released = -1;      // tap of the last release
+    real moved_at = 0.0;
+    real released_at = 0.0;
+    int  releases = 0;
+
+    function automatic real settled_tap(input int k);
+        return k == 0 ? tap_lo_v : (k == 1 ? tap_mid_v : tap_hi_v);
+    endfunction
+
+    function automatic real tap_shift(input int k);
+        if (k != released || k != int'(release_tap)) return 0.0;
+        return recover_mv * 1e-3 * $exp(-($realtime - released_at) / recover_ns);
+    endfunction
+
     always @(preset) begin
         advance();
         case (preset)
-            3'b001: vsum = tap_lo_v;
-            3'b010: vsum = tap_mid_v;
-            3'b100: vsum = tap_hi_v;
-            default: ;
+            3'b001: held = 0;
+            3'b010: held = 1;
+            3'b100: held = 2;
+            default: held = -1;
         endcase
-        if (preset != 3'b000) spread = 0.0;
+        if (held >= 0) begin
+            vsum = settled_tap(held);
+            spread = 0.0;
+            moved_at = $realtime;
+            released = -1;
+        end else if (preset == 3'b000 && released < 0 && moved_at > 0.0) begin
+            released = last_held;
+            released_at = $realtime;
+            vsum = settled_tap(released) + (released == int'(release_tap) ? release_mv * 1e-3 : 0.0);
+            spread = 0.0;
+            releases++;
+            if (releases == 1) begin
+                $display("model_preset_tap = %0d", released);
+                $display("model_preset_move_ns = %0.3f", moved_at);
+                $display("model_preset_release_ns = %0.3f", released_at);
+                $display("model_preset_release_mv = %0.4f", 1e3 * (vsum - settled_tap(released)));
+            end
+        end
+        if (held >= 0) last_held = held;
     end
 
     // COMPARATORS
@@ -265,9 +311,9 @@ module groft_model (
 
     always @(posedge strobe) begin
         advance();
-        threshold[0] = tap_lo_v + offset_lo_mv * 1e-3;
-        threshold[1] = tap_mid_v + offset_mid_mv * 1e-3;
-        threshold[2] = tap_hi_v + offset_hi_mv * 1e-3;
+        threshold[0] = tap_lo_v + offset_lo_mv * 1e-3 + tap_shift(0);
+        threshold[1] = tap_mid_v + offset_mid_mv * 1e-3 + tap_shift(1);
+        threshold[2] = tap_hi_v + offset_hi_mv * 1e-3 + tap_shift(2);
         for (int k = 0; k < 3; k++)
             decision[k] = filtered() > threshold[k] + (noise_mv > 0.0 ? noise_mv * 1e-3 * gaussian() : 0.0);
         q <= #(compare_ns) decision;

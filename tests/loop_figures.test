@@ -62,6 +62,15 @@ test mean-1 {mean over Carry events 9 to 40 only} -body {
     format %.5f [loop_figures::mean_code [loop_figures::codes $table]]
 } -result [format %.5f [expr {(16 * 2 + 1) / 32.0}]]
 
+test shared-1 {leading Carry events in common, in either order, and a stream that ends first} -body {
+    list [loop_figures::shared_events {2 2 3 2 3} {2 2 3 3 3}] [loop_figures::shared_events {2 2 3 3 3} {2 2 3 2 3}] \
+        [loop_figures::shared_events {1 0 1} {1 0 1 1}] [loop_figures::shared_events {0 1} {1 1}]
+} -result {3 3 3 0}
+
+test shared-2 {an empty stream fails} -body {
+    loop_figures::shared_events {} {1 2}
+} -returnCodes error -result {no Carry events to compare}
+
 test expected-1 {expected code at 9, 10 and 11 MHz} -body {
     lmap fin {9e6 10e6 11e6} {format %.4f [loop_figures::expected_code $fin]}
 } -result {2.3333 1.4000 0.6364}

@@ -511,6 +511,175 @@ test noise-3 {a garbled density fails} -body {
     noise_with_log "inoise_density_v = 2.0E-08V\n" 0.5
 } -returnCodes error -result {the noise run printed no input noise density}
 
+# TRIP POINTS
+# Three segments of 8 strobes, one for each comparator, in a run of strobes
+# every fourth clock. Before each strobe the filter node sits the given
+# input above its tap, and from the strobe it is kicked 40 mV down. q moves
+# 2 ns after the strobe to the decision of a comparator that trips at the
+# given point.
+proc trip_table {name inputs trips {drop {}}} {
+    global period vdd
+    set crossings {}
+    for {set strobe 0} {$strobe < 26} {incr strobe} {
+        set rise [expr {(2.5 + 4 * $strobe) * $period}]
+        lappend crossings $rise [expr {$rise + 0.5 * $period}]
+    }
+    set stop [expr {106 * $period}]
+    set columns [list v(strobe) [logic $crossings] v(vlo) {0.0 0.45} v(vmid) {0.0 0.55} v(vhi) {0.0 0.65}]
+    foreach index {0 1 2} tap {0.45 0.55 0.65} {
+        set first [expr {1 + 8 * $index}]
+        set from [expr {(2.5 + 4 * $first - 2) * $period}]
+        set to [expr {(2.5 + 4 * ($first + 7) + 1) * $period}]
+        lappend columns v(seg$index) [list 0.0 0.0 [expr {$from - 0.5e-9}] 0.0 $from 1.0 $to 1.0 [expr {$to + 0.5e-9}] 0.0]
+        set node [list 0.0 $tap]
+        set edges {}
+        set state 0
+        foreach input [lindex $inputs $index] step {0 1 2 3 4 5 6 7} {
+            set rise [lindex $crossings [expr {2 * ($first + $step)}]]
+            set level [expr {$tap + $input * 1e-3}]
+            lappend node [expr {$rise - 5e-9}] $level [expr {$rise - 0.05e-9}] $level \
+                [expr {$rise + 0.3e-9}] [expr {$level - 0.04}] [expr {$rise + 20e-9}] $level
+            set decision [expr {$input > [lindex $trips $index]}]
+            if {$decision != $state} {
+                lappend edges [expr {$rise + 2e-9}]
+                set state $decision
+            }
+        }
+        lappend columns v(xdut.xcmp${index}_gatep) $node v(q$index) [logic $edges]
+    }
+    foreach column $drop {
+        set position [lsearch -exact $columns $column]
+        set columns [lreplace $columns $position [expr {$position + 1}]]
+    }
+    write_table $name $columns $stop
+}
+
+proc trip_figures {path} {
+    global vdd
+    set figures [model_params::trips [table::load $path] $vdd]
+    lmap name {offset_lo_mv offset_mid_mv offset_hi_mv} {format %.4f [dict get $figures $name]}
+}
+
+set trip_inputs {
+    {0 2 1 0.5 0.25 0.35 0.28 0.32}
+    {0 -1 -0.5 -0.3 -0.4 -0.48 -0.42 -0.46}
+    {0 1.5 1.1 1.3 1.25 1.15 1.22 1.18}
+}
+
+test trips-1 {each comparator's trip point between its closest opposite decisions} -body {
+    trip_figures [trip_table trip.dat $trip_inputs {0.30 -0.44 1.20}]
+} -result {0.3000 -0.4400 1.2000}
+
+test trips-2 {the same inputs in reverse order give the same points} -body {
+    trip_figures [trip_table trip_reverse.dat [lmap inputs $trip_inputs {lreverse $inputs}] {0.30 -0.44 1.20}]
+} -result {0.3000 -0.4400 1.2000}
+
+test trips-3 {a comparator that never decides high fails} -body {
+    trip_figures [trip_table trip_stuck.dat $trip_inputs {0.30 -0.44 2.0}]
+} -returnCodes error -result {the hi comparator decided 8 strobes low and 0 high in its trip search}
+
+test trips-4 {inputs too far apart around the trip point fail} -body {
+    trip_figures [trip_table trip_coarse.dat {{0 2 1 0.5 0.25 0.35 0.28 0.32} {0 -1 -0.5 -0.3 -0.4 -0.48 -0.42 -0.46}
+        {0 1.5 1.0 1.3 1.35 1.05 0.9 1.4}} {0.30 -0.44 1.20}]
+} -returnCodes error -result {the hi comparator's trip point lies between 1.050 and 1.300 mV}
+
+test trips-5 {a run without a segment or a filter node fails} -body {
+    list [catch {trip_figures [trip_table trip_noseg.dat $trip_inputs {0.30 -0.44 1.20} v(seg1)]} message] $message \
+        [catch {trip_figures [trip_table trip_nonode.dat $trip_inputs {0.30 -0.44 1.20} v(xdut.xcmp2_gatep)]}]
+} -result {1 {table has no column 'v(seg1)'} 1}
+
+# PRESET TAP AT RELEASE
+# The preset select falls at 1 us. From 3 ns after it vsum holds and the
+# tap returns exponentially to its settled value.
+proc preset_table {name tap settled vsum_mv shift_mv constant {after 1020e-9}} {
+    global vdd
+    set release 1e-6
+    set open [expr {$release + 3e-9}]
+    set points [list 0.0 [expr {$settled + 5e-3}] $open [expr {$settled + $shift_mv * 1e-3}]]
+    for {set ns 1} {$ns * 1e-9 <= $after} {incr ns} {
+        lappend points [expr {$open + $ns * 1e-9}] [expr {$settled + $shift_mv * 1e-3 * exp(-$ns * 1e-9 / $constant)}]
+    }
+    set other [expr {$tap eq "lo" ? "hi" : "lo"}]
+    write_table $name [list v(vsum) [list 0.0 [expr {$settled + 5e-3}] $open [expr {$settled + $vsum_mv * 1e-3}]] \
+        v(v$tap) $points v(v$other) {0.0 0.5} \
+        v(preset_$tap) [logic [list 20e-9 $release]] v(preset_$other) [logic {}]] [expr {$open + $after}]
+}
+
+proc preset_figures {path name} {
+    global vdd
+    set figures [model_params::preset [table::load $path] $vdd $name]
+    lmap figure {release_mv recover_mv recover_ns} {format %.3f [dict get $figures $figure]}
+}
+
+test preset-1 {vsum and the tap just after release, and the tap's time constant} -body {
+    preset_figures [preset_table preset_lo.dat lo 0.45 1.0 -1.2 20e-9] lo
+} -result {1.000 -1.200 20.004}
+
+test preset-2 {the signs follow the shifts, and the time constant its own} -body {
+    preset_figures [preset_table preset_hi.dat hi 0.65 -0.5 0.8 40e-9] hi
+} -result {-0.500 0.800 40.002}
+
+test preset-3 {a run that ends too soon after release fails} -body {
+    preset_figures [preset_table preset_short.dat lo 0.45 1.0 -1.2 20e-9 300e-9] lo
+} -returnCodes error -result {the preset run ends 300 ns after release, 1000 ns needed}
+
+test preset-4 {a tap that is never let go fails} -body {
+    preset_figures [preset_table preset_other.dat lo 0.45 1.0 -1.2 20e-9] hi
+} -returnCodes error -result {the preset run lets vsum go from vhi 0 times}
+
+test preset-5 {a tap that does not return within the run fails} -body {
+    preset_figures [preset_table preset_slow.dat lo 0.45 1.0 -1.2 400e-9] lo
+} -returnCodes error -match glob -result {vlo does not return after release*}
+
+# LOOP GAIN
+set gain_params {ip_lo_ua 2.0 ip_hi_ua 2.0 v_lo_level 0.30 v_hi_level 0.78 tap_lo_v 0.45 tap_mid_v 0.55 tap_hi_v 0.65 c_pf 2.0}
+
+test gain-1 {the nominal values give one, and each factor moves it} -body {
+    set moved [dict merge $gain_params {ip_lo_ua 1.8 ip_hi_ua 2.28 tap_lo_v 0.44 tap_hi_v 0.66 c_pf 1.6}]
+    list [format %.5f [model_params::loop_gain $gain_params]] [format %.5f [model_params::loop_gain $moved]] \
+        [format %.5f [model_params::loop_gain [dict merge $gain_params {c_pf 4.0}]]]
+} -result {1.00000 1.16477 0.50000}
+
+test gain-2 {I_p's levels swapped give I_p at vmid from the other end} -body {
+    format %.5f [model_params::loop_gain [dict merge $gain_params {ip_lo_ua 2.28 ip_hi_ua 1.8 tap_lo_v 0.44 tap_hi_v 0.66 c_pf 1.6}]]
+} -result 1.15341
+
+test gain-3 {a garbled, missing or impossible figure fails} -body {
+    list [catch {model_params::loop_gain [dict merge $gain_params {c_pf n/a}]} message] $message \
+        [catch {model_params::loop_gain [dict remove $gain_params tap_hi_v]} message] $message \
+        [catch {model_params::loop_gain [dict merge $gain_params {c_pf 0}]}] \
+        [catch {model_params::loop_gain [dict merge $gain_params {tap_hi_v 0.40}]}]
+} -result {1 {loop gain: c_pf is 'n/a'} 1 {loop gain: no tap_hi_v} 1 1}
+
+# INPUT PHASES
+# each first edge as a multiple of an eighth of a clock, modulo the clock
+proc clock_eighths {edges} {
+    set clock_ns [expr {1e9 / 84e6}]
+    lmap edge $edges {
+        set eighths [expr {fmod($edge - [lindex $edges 0], $clock_ns) / $clock_ns * 8}]
+        format %.3f $eighths
+    }
+}
+
+test phases-1 {the 8 first edges fall on every eighth of the clock} -body {
+    set edges [lmap phase {0 1 2 3 4 5 6 7} {model_bench::first_edge_ns $phase $model_bench::phases}]
+    list $model_bench::phases [format %.3f [lindex $edges 0]] [clock_eighths $edges]
+} -result {8 3.600 {0.000 1.000 2.000 3.000 4.000 5.000 6.000 7.000}}
+
+test phases-2 {eighths of the 10 MHz carrier period do not} -body {
+    clock_eighths [lmap phase {0 1 2 3 4 5 6 7} {expr {3.6 + $phase * 100.0 / 8}}]
+} -result {0.000 0.400 0.800 1.200 1.600 2.000 2.400 2.800}
+
+test phases-3 {the carriers' phases are even eighths of the clock} -body {
+    clock_eighths [lmap phase $model_bench::carrier_phases {model_bench::first_edge_ns $phase $model_bench::phases}]
+} -result {0.000 2.000 4.000 6.000}
+
+test phases-4 {a wrong phase count or a phase outside it fails} -body {
+    list [catch {model_bench::first_edge_ns 0 0}] [catch {model_bench::first_edge_ns 0 eight}] \
+        [catch {model_bench::first_edge_ns 8 8}] [catch {model_bench::first_edge_ns -1 8}] \
+        [catch {model_bench::first_edge_ns 0.5 8}]
+} -result {1 1 1 1 1}
+
 # FAILURES ONCE FOUND
 # Each of these inputs was once taken without an error.
 test fault-1 {a select already high when the window opens takes the next whole pulse} -body {

@@ -64,11 +64,10 @@ proc loop_bench::run {folder deck fin_hz form args} {
 proc loop_bench::agreement {folder deck fin_hz release} {
     set vdd $::env(SIGNOFF_VDD)
     set params [model_params::blocks $folder $vdd [file join $folder delays.dat] $twin::delay_pd_on]
-    foreach name {offset_lo_mv offset_mid_mv offset_hi_mv noise_mv wake_ns} {
+    foreach name {noise_mv wake_ns} {
         dict set params $name 0.0
     }
     dict set params seed 1
-    puts [model_params::report $params]
 
     if {![regexp -line {fin_delay=(\S+)n} [twin::expand $deck] -> delay_ns]} {
         error "$deck gives no fin_delay in ns"
@@ -76,15 +75,23 @@ proc loop_bench::agreement {folder deck fin_hz release} {
     set stream [file join $folder codes_model.txt]
     set settings [dict create fin_hz $fin_hz deviation_hz 0 message_hz 12e3 phase 0 \
         first_ns [expr {$delay_ns + 0.5}] codes $loop_figures::last_event out $stream]
+    set params [dict merge $params [model_params::release $folder $vdd $params $settings]]
+    puts [model_params::report $params]
+    puts [model_params::release_report $params]
+
     set figures [model_params::run $folder $params $settings]
     if {[dict get $figures model_releases] != 1} {
         error "the model released [dict get $figures model_releases] times"
+    }
+    if {[dict get $figures model_preset_tap] != [dict get $params release_tap]} {
+        error "the model let go tap [dict get $figures model_preset_tap], not tap [dict get $params release_tap]"
     }
     set model_codes [split [string trim [read_file $stream]] \n]
     set table [table::load [file join $folder loop.dat]]
     set codes [loop_figures::codes $table [loop_figures::release_time $table $release]]
     set model_mean [loop_figures::mean_code $model_codes]
     set mean [loop_figures::mean_code $codes]
+    puts "model_shared_events = [loop_figures::shared_events $codes $model_codes]"
     puts "model_mean_code = [format %.4f $model_mean]"
     puts "model_error = [format %.4f [expr {abs($mean - $model_mean)}]]"
 }

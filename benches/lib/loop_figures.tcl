@@ -53,6 +53,19 @@ proc loop_figures::mean_code {codes} {
     return [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
 }
 
+# the number of leading Carry events on which two code streams agree
+proc loop_figures::shared_events {codes other} {
+    if {[llength $codes] == 0 || [llength $other] == 0} {
+        error "no Carry events to compare"
+    }
+    set shared 0
+    foreach code $codes code_other $other {
+        if {$code eq "" || $code_other eq "" || $code != $code_other} break
+        incr shared
+    }
+    return $shared
+}
+
 proc loop_figures::expected_code {fin_hz} {
     variable clock_hz
     if {![string is double -strict $fin_hz] || $fin_hz <= 0} {

@@ -19,6 +19,22 @@ namespace eval model_bench {
     variable message_hz 12e3
     variable carriers {9.2e6 9.6e6 10.0e6 10.4e6 10.8e6}
     variable carrier_phases {0 2 4 6}
+    variable first_ns 3.6
+}
+
+# INPUT PHASES
+# The first input edge of phase j is moved by j / count of a clock period.
+# Carrier-period steps would not do, because at 10 MHz they fall 1.05
+# clocks apart and so cover only a third of the clock.
+proc model_bench::first_edge_ns {phase count} {
+    variable first_ns
+    if {![string is integer -strict $count] || $count < 1} {
+        error "phase count '$count' is not a positive whole number"
+    }
+    if {![string is integer -strict $phase] || $phase < 0 || $phase >= $count} {
+        error "phase '$phase' is not a whole number from 0 to [expr {$count - 1}]"
+    }
+    expr {$first_ns + $phase * 1e9 / ($count * $model_params::clock_hz)}
 }
 
 # WAKE
@@ -67,15 +83,13 @@ proc model_bench::main {{stop ""}} {
     set params [model_params::blocks $folder $vdd [file join $folder delays.dat] $twin::delay_pd_on]
     set params [dict merge $params [wake $folder]]
     set params [dict merge $params [noise $folder [dict get $params compare_ns]]]
-    foreach name {offset_lo_mv offset_mid_mv offset_hi_mv} {
-        dict set params $name 0.0
-    }
     puts [model_params::report $params]
+    puts [format "loop_gain = %.4f" [model_params::loop_gain $params]]
     if {$stop eq "blocks"} {
         return
     }
     if {$stop eq "carriers"} {
-        carriers $folder $params
+        carriers $folder $vdd $params
         return
     }
 
@@ -84,10 +98,17 @@ proc model_bench::main {{stop ""}} {
     for {set phase 0} {$phase < $phases} {incr phase} {
         set stream [file join $folder codes_$phase.txt]
         set settings [dict create fin_hz $carrier_hz deviation_hz $deviation_hz message_hz $message_hz \
-            phase [expr {$phase / double($phases)}] first_ns 3.6 codes $codes out $stream seed [expr {$phase + 1}]]
-        set figures [model_params::run $folder $params $settings]
+            phase 0 first_ns [first_edge_ns $phase $phases] codes $codes out $stream seed [expr {$phase + 1}]]
+        set run_params [dict merge $params [model_params::release $folder $vdd $params $settings]]
+        if {$phase == 0} {
+            puts [model_params::release_report $run_params]
+        }
+        set figures [model_params::run $folder $run_params $settings]
         if {[dict get $figures model_releases] != 1 || [dict get $figures model_carry_events] != $codes} {
             error "phase $phase: [dict get $figures model_releases] releases and [dict get $figures model_carry_events] Carry events"
+        }
+        if {[dict get $figures model_preset_tap] != [dict get $run_params release_tap]} {
+            error "phase $phase: the model let go tap [dict get $figures model_preset_tap], not [dict get $run_params release_tap]"
         }
         lappend streams $stream
     }
@@ -107,7 +128,7 @@ proc model_bench::main {{stop ""}} {
 
 # SNR AGAINST CARRIER
 # Lines "carrier HZ phase K: SNR" for the datasheet's curve.
-proc model_bench::carriers {folder params} {
+proc model_bench::carriers {folder vdd params} {
     variable root
     variable phases
     variable codes
@@ -119,8 +140,9 @@ proc model_bench::carriers {folder params} {
         foreach phase $carrier_phases {
             set stream [file join $folder codes_${carrier}_$phase.txt]
             set settings [dict create fin_hz $carrier deviation_hz $deviation_hz message_hz $message_hz \
-                phase [expr {$phase / double($phases)}] first_ns 3.6 codes $codes out $stream seed [expr {$phase + 1}]]
-            set figures [model_params::run $folder $params $settings]
+                phase 0 first_ns [first_edge_ns $phase $phases] codes $codes out $stream seed [expr {$phase + 1}]]
+            set run_params [dict merge $params [model_params::release $folder $vdd $params $settings]]
+            set figures [model_params::run $folder $run_params $settings]
             if {[dict get $figures model_releases] != 1} {
                 puts "carrier $carrier phase $phase: restarted"
                 continue

@@ -10,6 +10,11 @@ namespace eval model_params {
     variable cause_window 1.5e-9   ;# an edge follows its cause within this
     variable strobe_settle 20e-9   ;# the filters settle this long after a strobe
     variable ramp_from 300e-9      ;# the known current starts here in the ramp run
+    variable ramp_to 480e-9        ;# and stops here
+    variable trip_bracket 0.2e-3   ;# widest gap of a trip point between opposite decisions
+    variable trip_lead 0.2e-9      ;# inputs are read this long before a strobe, ahead of its kick
+    variable preset_open 3e-9      ;# the preset switch is open this long after its select falls
+    variable preset_after 1e-6     ;# and the preset run goes on this long after that
 }
 
 # the strobe intervals of the ramp, each as the time that the filters have
@@ -17,9 +22,10 @@ namespace eval model_params {
 proc model_params::ramp_intervals {strobes} {
     variable strobe_settle
     variable ramp_from
+    variable ramp_to
     set intervals {}
     foreach strobe $strobes next [lrange $strobes 1 end] {
-        if {$next eq "" || $strobe < $ramp_from} continue
+        if {$next eq "" || $strobe < $ramp_from || $next > $ramp_to} continue
         lappend intervals [list [expr {$strobe + $strobe_settle}] [expr {$next - 1e-9}]]
     }
     return $intervals
@@ -119,6 +125,7 @@ proc model_params::sources {table vdd suffix} {
 # changes after it.
 proc model_params::ramp {table vdd} {
     variable clock_hz
+    variable ramp_to
     set times [table::column $table time]
     set vsum [table::column $table v(vsum)]
     set result [dict create]
@@ -147,6 +154,7 @@ proc model_params::ramp {table vdd} {
         set values [table::column $table $column]
         foreach direction {rise fall} {
             foreach edge [table::crossings $times $values [expr {$vdd / 2}] $direction] {
+                if {$edge > $ramp_to} break
                 set strobe [twin::latest $strobes $edge]
                 if {$strobe ne "" && $edge - $strobe < 0.5 / $clock_hz} {
                     lappend delays [expr {$edge - $strobe}]
@@ -158,6 +166,50 @@ proc model_params::ramp {table vdd} {
         error "no comparator decision changed in the ramp run"
     }
     dict set result compare_ns [expr {[twin::mean $delays] * 1e9}]
+    return $result
+}
+
+# TRIP POINTS
+# In each comparator's segment of the ramp run, every strobe gives the
+# filter node less the tap just before the strobe rises, and the decision
+# as q stands a clock later. The trip point lies between the highest input
+# decided low and the lowest decided high, and is their mean, in mV. The
+# model compares its filtered vsum with the tap plus this offset.
+proc model_params::trips {table vdd} {
+    variable clock_hz
+    variable trip_bracket
+    variable trip_lead
+    set times [table::column $table time]
+    set strobes [table::crossings $times [table::column $table v(strobe)] [expr {$vdd / 2}] rise]
+    set result [dict create]
+    foreach index {0 1 2} name {lo mid hi} tap {v(vlo) v(vmid) v(vhi)} {
+        set segment [table::column $table v(seg$index)]
+        set node [table::column $table v(xdut.xcmp${index}_gatep)]
+        set taps [table::column $table $tap]
+        set decisions [table::column $table v(q$index)]
+        set low {}
+        set high {}
+        foreach strobe $strobes {
+            if {[table::value_at $times $segment $strobe] < 0.5} continue
+            set read [expr {$strobe - $trip_lead}]
+            set input [expr {[table::value_at $times $node $read] - [table::value_at $times $taps $read]}]
+            set answer [table::value_at $times $decisions [expr {$strobe + 1.0 / $clock_hz}]]
+            if {$answer > $vdd / 2} {
+                lappend high $input
+            } else {
+                lappend low $input
+            }
+        }
+        if {[llength $low] == 0 || [llength $high] == 0} {
+            error "the $name comparator decided [llength $low] strobes low and [llength $high] high in its trip search"
+        }
+        set below [tcl::mathfunc::max {*}$low]
+        set above [tcl::mathfunc::min {*}$high]
+        if {abs($above - $below) > $trip_bracket} {
+            error [format "the %s comparator's trip point lies between %.3f and %.3f mV" $name [expr {$below * 1e3}] [expr {$above * 1e3}]]
+        }
+        dict set result offset_${name}_mv [expr {($below + $above) / 2 * 1e3}]
+    }
     return $result
 }
 
@@ -267,11 +319,12 @@ proc model_params::gating {table vdd until} {
 # ALL BLOCKS
 # The source, ramp and filter runs in the folder, with the gating delays
 # from a delay run table there. Returns every model parameter but the wake
-# time, the noise and the offsets.
+# time, the noise and the preset tap at release.
 proc model_params::blocks {folder vdd delays_table until} {
     variable root
     variable clock_hz
     variable levels
+    variable ramp_to
     set result [gating [table::load $delays_table] $vdd $until]
 
     simulate $folder sources sources_078.dat [expr {40.0 / $clock_hz}]
@@ -282,14 +335,126 @@ proc model_params::blocks {folder vdd delays_table until} {
     dict set result v_lo_level 0.30
     dict set result v_hi_level 0.78
 
-    simulate $folder ramp ramp.dat 480e-9
+    simulate $folder ramp ramp.dat $ramp_to
     set table [table::load [file join $folder ramp.dat]]
-    set result [dict merge $result [ramp $table $vdd]]
+    set result [dict merge $result [ramp $table $vdd] [trips $table $vdd]]
 
     set body [twin::expand [file join $root benches model filter.sp]]
     set resistance [resistance [twin::run_deck $folder filter "GROFT model block run, filter" $body]]
     set result [dict merge $result [filter $table $vdd $resistance]]
     return $result
+}
+
+# PRESET TAP AT RELEASE
+# vsum and the tap that the preset let go, each just after release less
+# the tap's value at the end of the run, in mV, and the time constant of
+# the tap's return: the area of its difference after release over that
+# difference. vsum and the tap part at release, because the opening switch
+# kicks the tap. A tap shift under a microvolt counts as none.
+proc model_params::preset {table vdd name} {
+    variable preset_after
+    variable preset_open
+    set times [table::column $table time]
+    set tap [table::column $table v(v$name)]
+    set releases [table::crossings $times [table::column $table v(preset_$name)] [expr {$vdd / 2}] fall]
+    if {[llength $releases] != 1} {
+        error "the preset run lets vsum go from v$name [llength $releases] times"
+    }
+    set open [expr {[lindex $releases 0] + $preset_open}]
+    set end [lindex $times end]
+    if {$end - $open < $preset_after} {
+        error [format "the preset run ends %.0f ns after release, %.0f ns needed" \
+            [expr {($end - $open) * 1e9}] [expr {$preset_after * 1e9}]]
+    }
+    set settled [expr {[integral $times $tap [expr {$end - 50e-9}] $end] / 50e-9}]
+    set result [dict create release_mv [expr {([table::value_at $times [table::column $table v(vsum)] $open] - $settled) * 1e3}]]
+    set shift [expr {[table::value_at $times $tap $open] - $settled}]
+    dict set result recover_mv [expr {$shift * 1e3}]
+    if {abs($shift) < 1e-6} {
+        dict set result recover_ns 0.0
+        return $result
+    }
+    set area [expr {[integral $times $tap $open $end] - $settled * ($end - $open)}]
+    set constant [expr {$area / $shift}]
+    if {!($constant > 0 && $constant < ($end - $open) / 5)} {
+        error [format "v%s does not return after release (time constant %.3g ns)" $name [expr {$constant * 1e9}]]
+    }
+    dict set result recover_ns [expr {$constant * 1e9}]
+    return $result
+}
+
+# The preset tap of a model run, when it moved onto it and when it let go,
+# from a short model run with the same settings.
+proc model_params::release_timing {folder params settings} {
+    set dry [dict merge $settings [dict create codes 1 out [file join $folder codes_timing.txt]]]
+    set figures [run $folder [dict merge $params {release_tap 1 release_mv 0 recover_mv 0 recover_ns 1}] $dry]
+    foreach name {model_preset_tap model_preset_move_ns model_preset_release_ns} {
+        if {![dict exists $figures $name]} {
+            error "the timing run printed no $name"
+        }
+    }
+    list [dict get $figures model_preset_tap] [dict get $figures model_preset_move_ns] \
+        [dict get $figures model_preset_release_ns]
+}
+
+# The release figures for a model run: the preset move at the run's own
+# timing on the extracted core. At vmid there is no move, because the preset
+# holds vsum there from power-down, and the shift is zero.
+proc model_params::release {folder vdd params settings} {
+    variable root
+    variable preset_open
+    variable preset_after
+    lassign [release_timing $folder $params $settings] tap move_ns release_ns
+    if {$tap == 1} {
+        return [dict create release_tap 1 release_mv 0.0 recover_mv 0.0 recover_ns 1.0]
+    }
+    set name [lindex {lo mid hi} $tap]
+    set hold [expr {($release_ns - $move_ns) * 1e-9}]
+    if {!($hold > 0)} {
+        error "the model let the preset go at $release_ns ns, before it moved at $move_ns ns"
+    }
+    set body [twin::expand [file join $root benches model preset.sp]]
+    set line [format ".param t_move=20n t_hold=%.6gn t_after=%.6gn to_lo=%d to_hi=%d" \
+        [expr {$hold * 1e9}] [expr {($preset_open + $preset_after + 10e-9) * 1e9}] [expr {$tap == 0}] [expr {$tap == 2}]]
+    if {![regsub -line {^\.param t_move=.*$} $body $line body]} {
+        error "preset.sp has no .param line for the move"
+    }
+    twin::simulate $folder preset "GROFT model block run, preset" $body preset.dat \
+        [expr {20e-9 + $hold + $preset_open + $preset_after}]
+    set result [preset [table::load [file join $folder preset.dat]] $vdd $name]
+    return [dict merge [dict create release_tap $tap] $result]
+}
+
+# Lines for a log: vsum and the preset tap just after release, in mV, as
+# the model takes them
+proc model_params::release_report {params} {
+    set name [lindex {lo mid hi} [dict get $params release_tap]]
+    set tap [expr {[dict get $params tap_${name}_v] * 1e3}]
+    format "model_vsum_release_mv = %.4f\nmodel_v%s_release_mv = %.4f" \
+        [expr {$tap + [dict get $params release_mv]}] $name [expr {$tap + [dict get $params recover_mv]}]
+}
+
+# LOOP GAIN
+# k over its nominal value, (I_p / 2 uA) (2 pF / C) (0.1 V / Delta), with
+# I_p at vmid between its two measured levels and Delta half the span of
+# the outer taps.
+proc model_params::loop_gain {params} {
+    foreach name {ip_lo_ua ip_hi_ua v_lo_level v_hi_level tap_lo_v tap_mid_v tap_hi_v c_pf} {
+        if {![dict exists $params $name]} {
+            error "loop gain: no $name"
+        }
+        set value [dict get $params $name]
+        if {![string is double -strict $value]} {
+            error "loop gain: $name is '$value'"
+        }
+        set $name $value
+    }
+    if {$v_hi_level == $v_lo_level || !($c_pf > 0) || !($tap_hi_v > $tap_lo_v)} {
+        error "loop gain: levels $v_lo_level and $v_hi_level V, C $c_pf pF, taps $tap_lo_v to $tap_hi_v V"
+    }
+    set ip_ua [expr {$ip_lo_ua + ($ip_hi_ua - $ip_lo_ua) * ($tap_mid_v - $v_lo_level) / ($v_hi_level - $v_lo_level)}]
+    set delta_v [expr {($tap_hi_v - $tap_lo_v) / 2.0}]
+    expr {($ip_ua / 2.0) * (2.0 / $c_pf) * (0.1 / $delta_v)}
 }
 
 # Lines "model_NAME = value" for a log, in the order given
