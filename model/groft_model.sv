@@ -254,7 +254,7 @@ module groft_model (
     endfunction
 
     function automatic real tap_shift(input int k);
-        if (k != released || k != int'(release_tap)) return 0.0;
+        if (k != released || k != int'(release_tap) || recover_ns <= 0.0) return 0.0;
         return recover_mv * 1e-3 * $exp(-($realtime - released_at) / recover_ns);
     endfunction
 

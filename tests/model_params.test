@@ -244,11 +244,12 @@ test sources-6 {a run without dn_b fails} -body {
 
 # RAMP
 # Taps settle by 40 ns and hold from 50 to 150 ns (vmid drifts from 0.54
-# to 0.56 there), then move. The strobe is high in the second half of every
+# to 0.56 there, so it reads 0.5502 just before the strobes at 77.4 and
+# 125 ns), then move. With dip, each strobe kicks vlo 10 mV down for 5 ns. The strobe is high in the second half of every
 # fourth clock, from 2.5 clocks. vsum rises from 300 ns at the given slope
 # and each strobe kicks it by a triangle that is gone in 10 ns. The q
 # columns change at the given delays after the strobe of the given number.
-proc ramp_table {name slope {q0 {}} {q1 {}} {q2 {}} {strobes 10}} {
+proc ramp_table {name slope {q0 {}} {q1 {}} {q2 {}} {strobes 10} {dip 0}} {
     global period
     set crossings {}
     for {set strobe 0} {$strobe < $strobes} {incr strobe} {
@@ -261,8 +262,14 @@ proc ramp_table {name slope {q0 {}} {q1 {}} {q2 {}} {strobes 10}} {
             lappend parts [list $rise 0.0 [expr {$rise + 0.2e-9}] 3e-3 [expr {$rise + 10e-9}] 0.0]
         }
     }
+    set dips [list {0.0 0.0 40e-9 0.30 150e-9 0.30 160e-9 0.33}]
+    if {$dip} {
+        foreach {rise fall} $crossings {
+            lappend dips [triangle $rise 5e-9 -50e-12]
+        }
+    }
     set columns [list v(vsum) [pwl_sum {*}$parts] \
-        v(vlo) {0.0 0.0 40e-9 0.30 150e-9 0.30 160e-9 0.33} \
+        v(vlo) [pwl_sum {*}$dips] \
         v(vmid) {0.0 0.0 40e-9 0.54 50e-9 0.54 150e-9 0.56 160e-9 0.50} \
         v(vhi) {0.0 0.0 40e-9 0.78 150e-9 0.78 160e-9 0.90} \
         v(strobe) [logic $crossings]]
@@ -282,7 +289,18 @@ test ramp-1 {taps, capacitance and comparator delay from known edges} -body {
     set path [ramp_table ramp.dat 1e6 {0 2 0.3e-9 7 0.9e-9} {0 4 0.6e-9} {0 5 8e-9}]
     set figures [model_params::ramp [table::load $path] $vdd]
     lmap name {tap_lo_v tap_mid_v tap_hi_v c_pf compare_ns} {format %.5f [dict get $figures $name]}
-} -result {0.30000 0.55000 0.78000 2.00000 0.60000}
+} -result {0.30000 0.55020 0.78000 2.00000 0.60000}
+
+test ramp-10 {a tap's dips at the strobes are left out} -body {
+    set path [ramp_table ramp_dip.dat 1e6 {0 2 0.3e-9} {} {} 10 1]
+    set table [table::load $path]
+    list [format %.5f [dict get [model_params::ramp $table $vdd] tap_lo_v]] \
+        [format %.4f [expr {[model_params::integral [table::column $table time] [table::column $table v(vlo)] 50e-9 150e-9] / 100e-9}]]
+} -result {0.30000 0.2990}
+
+test ramp-11 {a preset that holds a single strobe fails} -body {
+    model_params::ramp [table::load [ramp_table ramp_early.dat 1e6 {} {} {} 2]] $vdd
+} -returnCodes error -result {the preset of the ramp holds 1 strobes, 2 needed}
 
 test ramp-2 {twice the slope is half the capacitance} -body {
     set path [ramp_table ramp_steep.dat 2e6 {0 2 0.3e-9} {} {}]

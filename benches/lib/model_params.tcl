@@ -118,23 +118,30 @@ proc model_params::sources {table vdd suffix} {
 }
 
 # RAMP
-# Taps: their mean over the last 100 ns of the preset, with the comparators
-# strobing. Capacitance: the known current over the slope of vsum between
+# Taps: their mean just before each strobe over the last 100 ns of the
+# preset, which is what the comparators compare with. Each strobe's kick
+# dips a tap by about 10 mV for a few ns, so the plain mean lies 1 to 2 mV
+# lower. Capacitance: the known current over the slope of vsum between
 # strobes of the ramp, each slope from 20 ns after a strobe to its next one.
 # Comparator delay: the mean time from a strobe's rise to each q that
 # changes after it.
 proc model_params::ramp {table vdd} {
     variable clock_hz
     variable ramp_to
+    variable trip_lead
     set times [table::column $table time]
     set vsum [table::column $table v(vsum)]
+    set strobes [table::crossings $times [table::column $table v(strobe)] [expr {$vdd / 2}] rise]
     set result [dict create]
+    set held [lmap strobe $strobes {expr {$strobe >= 50e-9 && $strobe <= 150e-9 ? $strobe - $trip_lead : [continue]}}]
+    if {[llength $held] < 2} {
+        error "the preset of the ramp holds [llength $held] strobes, 2 needed"
+    }
     foreach name {lo mid hi} column {v(vlo) v(vmid) v(vhi)} {
         set values [table::column $table $column]
-        dict set result tap_${name}_v [expr {[integral $times $values 50e-9 150e-9] / 100e-9}]
+        dict set result tap_${name}_v [twin::mean [lmap time $held {table::value_at $times $values $time}]]
     }
 
-    set strobes [table::crossings $times [table::column $table v(strobe)] [expr {$vdd / 2}] rise]
     set slopes {}
     foreach interval [ramp_intervals $strobes] {
         lassign $interval from to

@@ -150,7 +150,7 @@ The extracted core doubled the cost at c836b8a, and the model's block runs and i
 - The twin's delays are trimmed by a twin run on the delay run's levels, because the ideal ramps of the bridges left the clock-derived edges 10 to 20 ps early at slow_cold (`doc/twin.md`).
 - The decimation filter's comb sums five codes, ((1 - z^-5) / (1 - z^-1))^2 with a gain of 25, where the paper's loop sums four. A desired sample here spans five nominal Carry periods (42 / 8.4 clocks), and the comb's zeros must fall on the frequencies that the 2 MS/s resampling folds onto the band. With four codes the filter's output at 10 MHz lay up to 4.6 dB under the code stream's SNR in a behavioural test, with five it lay 0.3 to 0.6 dB above it.
 - The comparators' input filters add 0.95 pF to the summing capacitance, so the loop gain k is 0.55 to 0.81 of the planned value (`doc/notes/summing_capacitance.md`). The model measures the capacitance; the SNR row misses at slow_cold (`doc/notes/snr_slow_cold.md`).
-- The model takes the comparators' systematic offsets as zero (they lie under 1 mV on the extracted core) and starts from the tap as measured with the comparators strobing, without the tap's recovery after the preset (`doc/notes/model_first_carry.md`).
+- The model takes each comparator's trip point from a search after the capacitance ramp, in the same run, and `vsum` and the preset tap at release from a short run of the same preset move. The preset switch kicks its tap as it opens, so the model keeps `vsum` and that tap apart at release (`doc/notes/preset_release_kick.md`).
 - The model runs in Icarus. The comparator noise is an estimate from `.noise` of the input pair and filters, over the noise bandwidth of an integration as long as the decision.
 
 ## Layout of the repository

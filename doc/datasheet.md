@@ -97,14 +97,22 @@ The figures come from the CI run at commit 602f72d (`bash .ci/run` in a fresh cl
 | Summing capacitance | the ramp of a known 2 uA on the core, with the comparators' input filters behind their resistors |
 | I_p on-value and switching charge, at `vsum` 0.30 and 0.78 V | packets of 2 and 6 clocks with `vsum` held |
 | I_n on-value, charge by the strobe and rest of the packet, per half, at 0.30 and 0.78 V | one packet of each half with `vsum` held |
-| Taps | the ladder with the three comparators strobing on it |
+| Taps | the ladder with the three comparators strobing on it, each tap just before the strobes |
 | Comparator delay | strobe to `q` in the ramp run |
+| Comparator trip points | a search on each tap after the ramp, in the same run (below) |
+| `vsum` and the preset tap at release, and the tap's return | the preset move at the run's own timing, in a short run of bias, ladder and core |
 | Comparator input filter | the step response of one filter's resistor and capacitor |
 | Comparator noise | `.noise` of the input pair and filters, an estimate (below) |
 | Gating delays (`fin` to `up` and `xin`, clock to `up`, `dn_a`, `dn_b` and `strobe`) | the transistor delay run of `gating` |
 | Wake time | the wake-up deck |
 
-The comparator noise is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred density of the input pair and filters is read at 10 MHz, with the tail on and the drains held, and taken over the noise bandwidth of an integration as long as the decision, 1 / (2 t_d). The model draws the noise from a seeded generator. The comparators' systematic offsets are taken as zero: on the extracted core every comparator decided a 1 mV overdrive correctly at every corner (`comparator`), so they lie under 1 mV, and at tt one of them missed 0.3 mV (`make comparator-sweep`).
+The comparator noise is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred density of the input pair and filters is read at 10 MHz, with the tail on and the drains held, and taken over the noise bandwidth of an integration as long as the decision, 1 / (2 t_d). The model draws the noise from a seeded generator.
+
+Each comparator's trip point is its filter node less its tap, read 0.2 ns before the strobe rises, at which its decision changes. This is what the model compares: its filtered `vsum` against the tap plus the offset. After the capacitance ramp, `vsum` is held on a copy of each tap in turn (a transconductor that draws nothing from the ladder) and let go a clock before the first of 8 strobes. A clock after each decision a charge packet moves `vsum` against it, each packet 0.62 of the one before. The trip point is the mean of the highest input decided low and the lowest decided high, and the bench fails if these lie more than 0.2 mV apart.
+
+At release the preset switch leaves `vsum` at the tap's value of that moment, and its own charge kicks the tap as it opens, so `vsum` and the tap part by a few mV (`doc/notes/preset_release_kick.md`). A short model run gives the tap that the count picks and the times of the move and the release. A block run then repeats that move on the extracted core at the same timing, and gives `vsum` and the tap 3 ns after release, each less the tap's final value, and the time constant of the tap's return. The model sets `vsum` to the settled tap plus the first, and that comparator's threshold follows the settled tap plus the second times exp(-t / tau). At 10 MHz the count keeps `vmid`, on which the preset sits from power-down, so there is no move and both shifts are zero.
+
+The 8 input phases of the model bench move the first input edge by j/8 of a clock period (j = 0 to 7), and `make snr-carrier` takes j = 0, 2, 4 and 6.
 
 The parameters that the model bench measured in the CI run at 602f72d (`model`, block runs on the extracted core with the schematic bias, ladder and gating):
 
@@ -174,7 +182,7 @@ These stand in `signoff/pending`:
 
 - The SNR row misses at slow_cold (75.4 dB against 80 dB in the model); the figure moved by 11 dB with the timing of the model's clock, and the cause is not yet found (`doc/notes/snr_slow_cold.md`).
 - `vsum`-dependent charge of the sources is 4.19 fC/V at fast_hot, over the 4 fC/V budget (about 0.1 dB of in-band noise).
-- The preset taps sit a few mV off at release, because the ladder string recovers slowly after `vsum` moves onto a tap. The model starts from the settled tap.
+- The preset taps sit a few mV off at release, because the ladder string recovers slowly after `vsum` moves onto a tap. The model takes `vsum` and the tap at release from a block run of the same move.
 - `gating` leaks 1.0 uA at fast_hot in power-down, a third of the leakage budget; the power-down row is met with 1.69 uA.
 - No planted circuit fault yet moves a model figure out of its row.
 - The whole CI takes longer than its 30-minute aim on 8 cores and would not finish in 120 minutes on 2 cores.

@@ -11,3 +11,7 @@ The first comparison of the model with `loop_11mhz` at tt gave the same mean cod
 ## Result
 
 With both fixes the model's mean code over Carry events 9 to 40 at 11 MHz and tt is 0.625, equal to the transistors', and the codes agree up to Carry event 11. The model does not follow the tap's recovery, so the first Carry events are shared only as far as the tap offset allows. The model_agree rows judge the mean code, which both runs hold to within one differing decision.
+
+## Later change
+
+The model now takes `vsum` and the preset tap at release, and the tap's return after it, from a block run of the same preset move at the run's own timing (`doc/notes/preset_release_kick.md`), and the comparators' trip points from a search in the ramp run. Both loop benches print what the model took.
