@@ -1,12 +1,12 @@
 # SNR at tt below the limit over a whole clock of input phases
 
-The model bench used to move the first input edge by eighths of the 100 ns carrier period. At 10 MHz these fall 1.05 clocks apart, so modulo the clock all eight lay within 0.35 of a clock. The bench now moves the first edge by eighths of the clock period itself. With the trip points and the preset tap at release also taken from block runs, `signoff sim signoff/groft.toml model --corner tt` on the core of 602f72d (C of 3.02 pF, loop gain 0.66 of nominal) gave:
+The model bench used to move the first input edge by eighths of the 100 ns carrier period. At 10 MHz these fall 1.05 clocks apart, so modulo the clock all eight lay within 0.35 of a clock. The bench now moves the first edge by eighths of the clock period itself. With the trip points and the preset tap at release also taken from block runs, and the taps read just before the strobes, `signoff sim signoff/groft.toml model --corner tt` on the core of 602f72d (C of 3.02 pF, loop gain 0.66 of nominal) gave:
 
 | Phase (eighths of a clock) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| SNR of the code stream (dB) | 82.17 | 80.57 | 85.16 | 81.27 | 83.18 | 81.87 | 79.64 | 82.92 |
+| SNR of the code stream (dB) | 83.03 | 80.14 | 83.77 | 81.37 | 82.10 | 82.95 | 78.81 | 83.18 |
 
-The worst phase gives 79.64 dB against the 80 dB limit, and the median is 82.02 dB. The CI run at 602f72d gave 81.31 dB worst over the carrier-period phases.
+The worst phase gives 78.81 dB against the 80 dB limit, and the median is 82.53 dB. The CI run at 602f72d gave 81.31 dB worst over the carrier-period phases. A run before the taps were read just before the strobes (1.3 to 1.6 mV lower taps) gave 79.64 dB worst and 82.02 dB median, with phase 6 again the worst.
 
 ## Cause
 
