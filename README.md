@@ -150,7 +150,7 @@ The extracted core doubled the cost at c836b8a, and the model's block runs and i
 - The twin's delays are trimmed by a twin run on the delay run's levels, because the ideal ramps of the bridges left the clock-derived edges 10 to 20 ps early at slow_cold (`doc/twin.md`).
 - The decimation filter's comb sums five codes, ((1 - z^-5) / (1 - z^-1))^2 with a gain of 25, where the paper's loop sums four. A desired sample here spans five nominal Carry periods (42 / 8.4 clocks), and the comb's zeros must fall on the frequencies that the 2 MS/s resampling folds onto the band. With four codes the filter's output at 10 MHz lay up to 4.6 dB under the code stream's SNR in a behavioural test, with five it lay 0.3 to 0.6 dB above it.
 - The main summing capacitor is 0.57 pF (four 0.143 pF units), not the specification's 2 pF. The comparators' input filters (10 kOhm on 0.3 pF each) settle within a clock, so every packet charges them too, and the summing capacitance is about 1.6 pF in all at tt. With the specification's I_p, I_n and Delta this puts the loop gain k at 1.04 of nominal at slow_cold and 1.53 at fast_hot. The SNR row holds at every corner only with k at least 1.0 of nominal at the slow corner, where 2 pF in all would give about 0.83 (`doc/notes/summing_capacitance.md`). Each ladder tap carries a third of the main capacitor (0.19 pF), so that the comparators' kicks move `vsum` and the taps alike.
-- The model takes the comparators' systematic offsets as zero (they lie under 1 mV on the extracted core) and starts from the tap as measured with the comparators strobing, without the tap's recovery after the preset (`doc/notes/model_first_carry.md`).
+- The model takes each comparator's trip point from a search after the capacitance ramp, in the same run, and `vsum` and the preset tap at release from a short run of the same preset move. The preset switch kicks its tap as it opens, so the model keeps `vsum` and that tap apart at release (`doc/notes/preset_release_kick.md`).
 - The model runs in Icarus. The comparator noise is an estimate from `.noise` of the input pair and filters, over the noise bandwidth of an integration as long as the decision.
 
 ## Layout of the repository
