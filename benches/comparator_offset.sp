@@ -13,20 +13,26 @@ XMPM vhi pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XL vhi vmid vlo 0 ladder
 
 * SUMMING NODE
-* vsum steps from the vhi level to the vmid and vlo levels after each strobe,
-* and settles through 1 kOhm and the input filters to about 10 uV by the next strobe.
-Vset set 0 pwl(0 {vs_hi} {2.1*tclk} {vs_hi} {2.1*tclk+100p} {vs_mid} {5.1*tclk} {vs_mid} {5.1*tclk+100p} {vs_lo})
-Rset set vsum 1k
-XCS vsum 0 cap_cmim w=36.5u l=36.5u     ; 2 pF summing capacitor
+* vsum steps from the vhi level to the vmid and vlo levels after each strobe and settles
+* through 1 kOhm and a transmission gate onto the main summing capacitor. The gate opens
+* one clock before each strobe and closes after it, so vsum floats at the strobe and the
+* three comparators' kicks move it, as in the loop.
+Vset set 0 pwl(0 {vs_hi} {2.1*tclk} {vs_hi} {2.1*tclk+100p} {vs_mid} {6.1*tclk} {vs_mid} {6.1*tclk+100p} {vs_lo})
+Rset set drive 1k
+Vconnect connect 0 pulse({vdd} 0 {0.5*tclk} 100p 100p {1.55*tclk-100p} {4*tclk})
+Vconnectb connectb 0 pulse(0 {vdd} {0.5*tclk} 100p 100p {1.55*tclk-100p} {4*tclk})
+XTN drive connect vsum 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; wide enough to settle at ss, 1.08 V
+XTP drive connectb vsum vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XCS vsum 0 cap_cmim w=19.3u l=19.3u     ; 0.56 pF, the core's main summing capacitor
 
 * CLOCK AND STROBE
-* One strobe every three clocks, from the second clock on, for vhi, vmid and
+* One strobe every four clocks, from the second clock on, for vhi, vmid and
 * vlo in turn. Every trial starts from the operating point with vsum at the
 * vhi level, so the vhi decision is the first after settled taps, and the
 * others follow the kickback of the ones before them, as in the loop.
 Vclk clksrc 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 Rclk clksrc clk 200
-Ven ensrc 0 pulse(0 {vdd} {1.25*tclk} 100p 100p {tclk} {3*tclk})
+Ven ensrc 0 pulse(0 {vdd} {1.25*tclk} 100p 100p {tclk} {4*tclk})
 Ren ensrc enin 200
 XIC clkb clk vdd 0 sg13g2_inv_1
 XBE en enin vdd 0 sg13g2_buf_1
@@ -79,7 +85,7 @@ while step < 11
   let value = trials[2]
   alterparam vs_lo = $&value
   reset
-  tran 50p 96n
+  tran 50p 124n
   let tenth = v(vdd)[0]/10
   let half = v(vdd)[0]/2
   let index = 0

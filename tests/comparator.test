@@ -10,9 +10,10 @@ set work [file join $root build tests comparator]
 # known behaviour: q takes the sign of inp - inn - offset at the strobe's rising half
 # supply, after rise or fall. A slope makes the offset follow the tap, so that the
 # three comparators on the ladder get three offsets 0.1 V x slope apart. The bridges get explicit delays, else they add 1 ns.
-# The delay bench takes three of them in a core of the same ports with its 2 pF.
-proc stub {offset rise fall {slope 0}} {
-    return [string map [list @offset $offset @rise $rise @fall $fall @slope $slope] {
+# The delay bench takes three of them in a core of the same ports with its 2 pF, or with
+# a capacitor of the given side.
+proc stub {offset rise fall {slope 0} {side 36.5u}} {
+    return [string map [list @offset $offset @rise $rise @fall $fall @slope $slope @side $side] {
 .subckt comparator vdd vss inp inn strobe q
 Bdecide decide vss V = v(inp)-v(inn) > @offset+@slope*(v(inn)-0.55) ? 1.2 : 0
 Aadc [decide strobe] [decided clocked] bridgein
@@ -23,7 +24,7 @@ Adac [held] [q] bridgeout
 .model bridgeout dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 .ends comparator
 .subckt core vdd vss vsum vlo vmid vhi up dn_a dn_b strobe preset_lo preset_mid preset_hi q0 q1 q2 vbp vbpc vbn vbnc
-XCS vsum vss cap_cmim w=36.5u l=36.5u
+XCS vsum vss cap_cmim w=@side l=@side
 Xlo vdd vss vsum vlo strobe q0 comparator
 Xmid vdd vss vsum vmid strobe q1 comparator
 Xhi vdd vss vsum vhi strobe q2 comparator
@@ -108,6 +109,17 @@ test delay-wrong-decision {a comparator that misses 1 mV gives no delay} -body {
     set output [simulate delay_offset comparator.sp [stub 2m 0.8n 0.8n]]
     figure $output delay_ns
 } -result {}
+
+test delay-settled {vsum settles before each float} -body {
+    set output [simulate delay_settled comparator.sp [stub 0 0.8n 0.8n]]
+    set error [figure $output settle_error_uv]
+    expr {$error ne "" && $error < 20}
+} -result 1
+
+test delay-unsettled {a summing node too slow to settle gives no delay} -body {
+    set output [simulate delay_unsettled comparator.sp [stub 0 0.8n 0.8n 0 250u]]
+    list [expr {[figure $output settle_error_uv] > 20}] [figure $output delay_ns]
+} -result {1 {}}
 
 test delay-no-comparator {a deck without the comparator gives no delay} -body {
     set output [simulate delay_missing comparator.sp ""]
