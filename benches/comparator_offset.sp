@@ -21,8 +21,8 @@ Vset set 0 pwl(0 {vs_hi} {2.1*tclk} {vs_hi} {2.1*tclk+100p} {vs_mid} {6.1*tclk} 
 Rset set drive 1k
 Vconnect connect 0 pulse({vdd} 0 {0.5*tclk} 100p 100p {1.55*tclk-100p} {4*tclk})
 Vconnectb connectb 0 pulse(0 {vdd} {0.5*tclk} 100p 100p {1.55*tclk-100p} {4*tclk})
-XTN drive connect vsum 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; wide enough to settle at ss, 1.08 V
-XTP drive connectb vsum vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XTN drive connect vsum 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=12.72u ps=17.36u ; at 4 um vsum took 14 ns to follow at ss, -40 C
+XTP drive connectb vsum vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08p as=5.1p pd=19.08u ps=25.5u
 XCS vsum 0 cap_cmim w=19.3u l=19.3u     ; 0.56 pF, the core's main summing capacitor
 
 * CLOCK AND STROBE

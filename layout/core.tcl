@@ -1000,8 +1000,8 @@ proc capacitor {x y {prefix cap}} {
 
 # COMPARATOR
 # The part is 41.4 x 30 um. The filter resistors lie along the top, the filter capacitors
-# over the lower half. Metal3 and Metal4 appear only in the four via stacks to the
-# capacitor plates.
+# over the lower half. Metal4 appears only in the four via stacks to the capacitor
+# plates, and Metal3 there and in the line that joins the sources of XM9 and XM10.
 
 proc mos {name type w l u v pad} {
     set pads [expr {$pad eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
@@ -1084,16 +1084,16 @@ proc comparator {prefix x y} {
     # Fingers A B B A (A is XM1, B is XM2) with all gate pads below and a tied-off
     # dummy at each end. The tail is the outer strip of each A and both middle strips,
     # so each half of the quad holds one fallp and one falln drain.
-    mos ${p}XDUM1 sg13_lv_nmos 4 0.5 13.41 8.39 top
-    mos ${p}XM1A sg13_lv_nmos 4 0.5 15.01 8.2 bottom
-    mos ${p}XM2A sg13_lv_nmos 4 0.5 16.61 8.2 bottom
-    mos ${p}XM2B sg13_lv_nmos 4 0.5 18.21 8.2 bottom
-    mos ${p}XM1B sg13_lv_nmos 4 0.5 19.81 8.2 bottom
-    mos ${p}XDUM2 sg13_lv_nmos 4 0.5 21.41 8.39 top
+    mos ${p}XDUM1 sg13_lv_nmos 5 0.5 13.41 8.39 top
+    mos ${p}XM1A sg13_lv_nmos 5 0.5 15.01 8.2 bottom
+    mos ${p}XM2A sg13_lv_nmos 5 0.5 16.61 8.2 bottom
+    mos ${p}XM2B sg13_lv_nmos 5 0.5 18.21 8.2 bottom
+    mos ${p}XM1B sg13_lv_nmos 5 0.5 19.81 8.2 bottom
+    mos ${p}XDUM2 sg13_lv_nmos 5 0.5 21.41 8.39 top
 
     # dummies tied to the tap above
-    rect metal1 13.43 12.3 14.57 13.3
-    rect metal1 21.43 12.3 22.57 13.3
+    rect metal1 13.43 13.3 14.57 14.3
+    rect metal1 21.43 13.3 22.57 14.3
 
     # gatep joins the outer pads under gaten and steps up to leave on the track of gaten
     foreach pad {15.6 20.4} {
@@ -1133,32 +1133,34 @@ proc comparator {prefix x y} {
     hwire metal2 21.4 30.09 10.5
 
     # vss shields, below fallp against the gate pads and buses, above falln against the tap
-    # The upper one leaves a gap for the tail riser.
+    # The upper one leaves a gap for the tail riser and ties to the outer strips of the dummies.
+    # It stays 0.75 um from falln, as the lower one does from fallp, or falln would carry
+    # 0.3 fF less than fallp.
     hwire metal2 13.41 22.59 8.45 0.2
     foreach strip {13.56 22.44} {
         vwire metal2 $strip 8.35 9.25 0.26
         via1 $strip 9.1 0.26 0.36 0
     }
-    foreach {left right tie} {13.85 17.6 14.0 18.4 22.15 22.0} {
+    foreach {left right tie} {13.41 17.6 13.56 18.4 22.59 22.44} {
         hwire metal2 $left $right 12.55 0.2
         via1 $tie 12.55 0.3 0.3 0
     }
 
     # tail from the middle strips up to XM0
-    rect metal1 17.51 12.3 18.49 12.95
-    via1 18.0 12.75 0.26 0.36 0
-    vwire metal2 18.0 12.6 15.75 0.3
+    rect metal1 17.51 13.3 18.49 13.95
+    via1 18.0 13.75 0.26 0.36 0
+    vwire metal2 18.0 13.6 15.75 0.3
     via1 18.0 15.6 0.26 0.36 0
 
     # substrate tap between the quad and the latch
     # The Metal2 to the vss column has a twin on the right, open at its end, so
     # that fallp and outn cross no more vss than falln and outp.
-    rect metal1 12.9 13.2 23.1 13.6
-    rect psd 12.9 13.2 23.1 13.6
-    rect psc 12.97 13.27 23.03 13.53
-    foreach column {13.2 3.2 22.8} { via1 $column 13.4 0.3 0.3 0 }
-    hwire metal2 3.05 13.35 13.4
-    hwire metal2 22.65 31.5 13.4
+    rect metal1 12.9 14.2 23.1 14.6
+    rect psd 12.9 14.2 23.1 14.6
+    rect psc 12.97 14.27 23.03 14.53
+    foreach column {13.2 3.2 22.8} { via1 $column 14.4 0.3 0.3 0 }
+    hwire metal2 3.05 13.35 14.4
+    hwire metal2 22.65 31.5 14.4
 
     # LATCH AND TAIL
     # XM0 has two fingers about the centre line, the tail strip between them.
@@ -1176,8 +1178,8 @@ proc comparator {prefix x y} {
     # The falln drops run on past their bus to match the fallp ones.
     rect metal1 10.53 9.02 10.79 15.3
     rect metal1 25.21 9.02 25.47 15.3
-    rect metal1 17.36 13.4 17.62 15.3
-    rect metal1 18.38 13.4 18.64 15.3
+    rect metal1 17.36 14.4 17.62 15.3
+    rect metal1 18.38 14.4 18.64 15.3
 
     # drains of XM9, XM10 down to fallp and falln
     rect metal1 5.93 9.02 6.19 20.7
@@ -1199,18 +1201,19 @@ proc comparator {prefix x y} {
     }
 
     # cross-coupled gates: each NMOS pad joins its PMOS pad
+    # The two lines run 1.6 um apart. At 0.6 um their 2.7 fF of coupling cost 0.2 ns at ss, -40 C.
     foreach gate {10.405 25.595} {
         rect metal1 [expr {$gate - 0.13}] 17.32 [expr {$gate + 0.13}] 20.43
     }
-    via1 10.405 18.3 0.26 0.36 0
-    via1 26.8 18.3 0.3 0.3 0
-    hwire metal2 10.255 26.95 18.3
-    via1 9.2 18.9 0.3 0.3 0
-    via1 25.595 18.9 0.26 0.36 0
-    hwire metal2 9.05 25.745 18.9
+    via1 10.405 17.8 0.26 0.36 0
+    via1 26.8 17.8 0.3 0.3 0
+    hwire metal2 10.255 26.95 17.8
+    via1 9.2 19.4 0.3 0.3 0
+    via1 25.595 19.4 0.26 0.36 0
+    hwire metal2 9.05 25.745 19.4
 
     # vss shields on either side of the pair, so that both lines see the same neighbours
-    foreach v {17.5 19.7} {
+    foreach v {16.9 20.3} {
         via1 3.2 $v 0.3 0.3 0
         hwire metal2 3.05 31.5 $v 0.2
     }
@@ -1225,14 +1228,21 @@ proc comparator {prefix x y} {
     vwire metal2 18.0 21.74 29.65 0.3
     rect metal2 17.5 29.0 18.5 30.0
 
-    # reset sources to the ntap through short Metal2 tracks
-    foreach {left right column} {6.57 7.89 7.2 28.11 29.43 28.8} {
-        via1 $left 21.07 0.26 0.36 0
-        via1 $right 21.07 0.26 0.36 0
-        hwire metal2 [expr {$left - 0.15}] [expr {$right + 0.15}] 21.07
+    # XM7 and XM8 sources to the ntap through short Metal2 tracks
+    foreach {source column} {7.89 7.2 28.11 28.8} {
+        via1 $source 21.07 0.26 0.36 0
+        hwire metal2 [expr {min($source, $column) - 0.15}] [expr {max($source, $column) + 0.15}] 21.07
         via1 $column 21.07 0.3 0.3 0
         vwire metal1 $column 20.92 23.55 0.3
     }
+
+    # XM9 and XM10 sources joined on Metal3, the only Metal3 above the quad
+    foreach source {6.57 29.43} {
+        via1 $source 21.07 0.26 0.36 0
+        via_stack $source 21.07 0.3 metal3
+    }
+    hwire metal3 6.57 29.43 21.07
+
     rect metal1 10.53 22.4 10.79 23.4
     rect metal1 25.21 22.4 25.47 23.4
 
