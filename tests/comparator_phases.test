@@ -9,7 +9,8 @@ set work [file join $root build tests comparator_phases]
 # Each internal node of the extracted comparators is vdd less an RC-delayed copy of the
 # strobe, so it crosses half supply RC ln 2 after the strobe does. q is the delayed
 # strobe itself. The lags hang on an ideal copy of the strobe, because five of them
-# on the strobe net would slow the kit's AND gate that drives it. The time constants are in ns, one per node, the same for all three.
+# on the strobe net would slow the kit's AND gate that drives it. The time constants
+# are in ns, one per node, the same for all three.
 proc stub {fallp falln outp outn q} {
     set text ".subckt core vdd vss vsum vlo vmid vhi up dn_a dn_b strobe preset_lo preset_mid preset_hi q0 q1 q2 vbp vbpc vbn vbnc\n"
     append text "Bstrobe copy vss V = v(strobe)\n"
