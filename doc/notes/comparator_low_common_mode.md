@@ -44,11 +44,15 @@ With ideal inputs at `ss_cold_fast_passives` the decision now takes 2.00 to 2.07
 
 ## Bench figures
 
-The `comparator` bench on the extracted core, with `vsum` let float at the strobe (before the change the bench drove it through 1 kOhm, and the core still has its 2 pF main capacitor in both):
+The `comparator` bench on the extracted core with `vsum` let float at the strobe, on the core with the 0.57 pF main capacitor and 0.19 pF taps. These came from `signoff sim signoff/groft.toml comparator --corner tt,slow_cold,fast_hot` and `signoff sim benches/dev/crossings.toml comparator --corner ss_cold_fast_passives,ff_hot_low,ff_hot_slow_passives`, both at the commit that merged this change:
 
-| Corner | `vlo` | `vmid` | `vhi` | Before |
+| Corner | `vlo` | `vmid` | `vhi` | Before the change |
 |---|---|---|---|---|
-| `ss_cold_fast_passives` | 2.13 ns | 1.20 ns | 1.05 ns | 3.04, 1.5 and 1.3 ns |
-| slow_cold | 1.20 ns | 1.04 ns | 1.03 ns | 1.50 ns worst |
+| tt | 0.66 ns | 0.54 ns | 0.50 ns | 0.80 ns worst |
+| slow_cold | 1.19 ns | 1.04 ns | 1.05 ns | 1.50 ns worst |
+| fast_hot | 0.50 ns | 0.41 ns | 0.37 ns | 0.60 ns worst |
+| `ss_cold_fast_passives` | 2.12 ns | 1.20 ns | 1.05 ns | 3.04, 1.5 and 1.3 ns |
+| `ff_hot_low` | 0.56 ns | 0.52 ns | 0.50 ns | |
+| `ff_hot_slow_passives` | 0.41 ns | 0.36 ns | 0.34 ns | |
 
-Every decision was right and every overdrive was within 33 uV of 1 mV at the strobe. The bench itself reported no delay at either corner, because after each of the two 100 mV steps of the sequence one release came 2.3 to 2.7 mV short of its level against the bench's 20 uV bound. The delays above are worked out from the strobe and output times that the same runs printed. The bench's settling must be fixed before they count (a longer drive before the release, or a bound on the overdrive alone).
+Every decision was right, and every overdrive at the strobe lay within 17 uV of 1 mV. The bench also prints how far `vsum` still lay from its level when the gate opened (`settle_error_uv`, 22 to 191 uV). Through 1 kOhm and the gate, whose devices are barely on at mid-supply at 1.08 V and -40 C, the largest step of the sequence (100 mV) is not quite complete in the 4.9 clocks before the next release. This does not bias the delay, because the overdrive that counts is measured at each strobe on the floating node and corrected pass by pass. An earlier draft of the bench withheld the delay when this figure exceeded 20 uV, so it reported no delay at slow_cold and at `ss_cold_fast_passives`, where the decisions were right.
