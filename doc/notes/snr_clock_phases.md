@@ -14,4 +14,4 @@ At 10 MHz the input edges take only five sub-clock phases, and the quantisation 
 
 ## Fix
 
-No change in the model. The architecture's design point, a summing capacitance of about 1.65 pF at tt with the filters, raises the loop gain to about 1.2 of nominal at tt and at least 1.0 at slow_cold. The row must be run again on that core.
+No change in the model. The architecture's design point, a summing capacitance of about 1.65 pF at tt with the filters, raises the loop gain to about 1.2 of nominal at tt and at least 1.0 at slow_cold. On that core (`signoff sim signoff/groft.toml model` at afe6a37, loop gain 1.245 at tt) the worst offset gave 83.57 dB and the median 90.10 dB at tt, and the row is met at every corner (`doc/notes/snr_slow_cold.md`).
