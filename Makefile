@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/groft.toml
 
-.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart model-blocks snr-carrier comparator-sweep plots signoff clean
+.PHONY: all cosim layout layout-png test test-rtl gating-cost cosim-check twin-10mhz loop-sweep crossings start-sweep restart model-blocks snr-carrier snr-mismatch comparator-sweep plots signoff clean
 
 all: cosim layout
 
@@ -119,8 +119,9 @@ build/crossings/%.log: $(COSIM_LIBS)
 		| sed "s/^/$(subst ., at ,$*): /" >> $@.part
 	mv $@.part $@
 
-# Model runs outside CI: the model's parameters at each corner, and the SNR
-# against carrier at tt for the datasheet (recorded in doc/datasheet.md).
+# Model runs outside CI: the model's parameters at each corner, the SNR
+# against carrier at tt, and the SNR at tt with drawn comparator offsets, for
+# the datasheet (recorded in doc/datasheet.md).
 model-blocks: layout
 	for corner in tt slow_cold fast_hot; do \
 		$(SIGNOFF) sim benches/dev/model.toml model_blocks --corner $$corner --out build/model/blocks.$$corner || exit 1; \
@@ -130,6 +131,10 @@ snr-carrier: layout
 	$(SIGNOFF) sim benches/dev/model.toml snr_carrier --corner tt --out build/model/carrier
 	grep -h "^carrier " build/model/carrier/spec/snr_carrier/tt/command.log > build/model/carrier.log
 	cat build/model/carrier.log
+
+snr-mismatch: layout
+	$(SIGNOFF) sim benches/dev/model.toml snr_mismatch --corner tt --out build/model/mismatch
+	grep -h "^mismatch seed " build/model/mismatch/spec/snr_mismatch/tt/command.log
 
 # The comparators' decision delay against overdrive on the extracted core at
 # tt, for the datasheet (make comparator-sweep, five runs side by side).

@@ -725,5 +725,37 @@ test fault-4 {an up edge beyond the cause window fails} -body {
         strobe_rise 0.20 strobe_fall 0.30}]
 } -returnCodes error -match glob -result {up rise at * has no fin or clk_rise edge within*}
 
+# MISMATCH DRAWS
+test mismatch-1 {the draws of a seed repeat, and have zero mean and unit sigma} -body {
+    set draws [model_bench::normal_draws 7 4000]
+    set mean [expr {[tcl::mathop::+ {*}$draws] / 4000.0}]
+    set square 0.0
+    foreach draw $draws {
+        set square [expr {$square + ($draw - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($square / 3999.0)}]
+    list [expr {$draws eq [model_bench::normal_draws 7 4000]}] [expr {$draws ne [model_bench::normal_draws 8 4000]}] \
+        [expr {abs($mean) < 0.05}] [expr {abs($sigma - 1.0) < 0.05}]
+} -result {1 1 1 1}
+
+test mismatch-2 {each offset is its trip point plus its own sigma times its own draw} -body {
+    set params [dict create offset_lo_mv 0.2 offset_mid_mv -0.3 offset_hi_mv 0.4]
+    set draws [model_bench::normal_draws 2 3]
+    set offsets [model_bench::drawn_offsets $params {1.0 2.0 4.0} 2]
+    set swapped [model_bench::drawn_offsets $params {4.0 2.0 1.0} 2]
+    list [expr {abs([dict get $offsets offset_lo_mv] - (0.2 + 1.0 * [lindex $draws 0])) < 1e-9}] \
+        [expr {abs([dict get $offsets offset_mid_mv] - (-0.3 + 2.0 * [lindex $draws 1])) < 1e-9}] \
+        [expr {abs([dict get $offsets offset_hi_mv] - (0.4 + 4.0 * [lindex $draws 2])) < 1e-9}] \
+        [expr {abs([dict get $swapped offset_lo_mv] - (0.2 + 4.0 * [lindex $draws 0])) < 1e-9}] \
+        [expr {[dict get [model_bench::drawn_offsets $params {0 0 0} 2] offset_mid_mv] == -0.3}]
+} -result {1 1 1 1 1}
+
+test mismatch-3 {a garbled or negative sigma, a missing one or a bad seed fails} -body {
+    set params [dict create offset_lo_mv 0 offset_mid_mv 0 offset_hi_mv 0]
+    list [catch {model_bench::drawn_offsets $params {1 2 x} 1}] [catch {model_bench::drawn_offsets $params {1 -2 3} 1}] \
+        [catch {model_bench::drawn_offsets $params {1 2} 1}] [catch {model_bench::normal_draws 0 3}] \
+        [catch {model_bench::normal_draws one 3}]
+} -result {1 1 1 1 1}
+
 cleanupTests
 file delete -force $scratch

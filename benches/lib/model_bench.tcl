@@ -3,9 +3,12 @@
 # of its code stream and of the decimation filter's output.
 #
 #   tclsh benches/lib/model_bench.tcl ?blocks|carriers?   (in a signoff command bench)
+#   tclsh benches/lib/model_bench.tcl mismatch SIGMA_LO SIGMA_MID SIGMA_HI
 #
 # "blocks" stops after the parameters. "carriers" runs the test signal at
 # other carriers in place of the 8 phases at 10 MHz, for the datasheet.
+# "mismatch" adds to each comparator's trip point an offset drawn from its
+# mismatch sigma in mV, for three fixed seeds, for the datasheet.
 
 source [file join [file dirname [info script]] model_params.tcl]
 source [file join [file dirname [info script]] pulse.tcl]
@@ -20,6 +23,7 @@ namespace eval model_bench {
     variable carriers {9.2e6 9.6e6 10.0e6 10.4e6 10.8e6}
     variable carrier_phases {0 2 4 6}
     variable first_ns 3.6
+    variable mismatch_seeds {1 2 3}
 }
 
 # INPUT PHASES
@@ -69,11 +73,6 @@ proc model_bench::noise {folder compare_ns} {
 
 proc model_bench::main {{stop ""}} {
     variable root
-    variable phases
-    variable codes
-    variable carrier_hz
-    variable deviation_hz
-    variable message_hz
     set folder $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
     file mkdir $folder
@@ -92,26 +91,13 @@ proc model_bench::main {{stop ""}} {
         carriers $folder $vdd $params
         return
     }
+    if {[lindex $stop 0] eq "mismatch"} {
+        mismatch $folder $vdd $params {*}[lrange $stop 1 end]
+        return
+    }
 
     # TEST SIGNAL
-    set streams {}
-    for {set phase 0} {$phase < $phases} {incr phase} {
-        set stream [file join $folder codes_$phase.txt]
-        set settings [dict create fin_hz $carrier_hz deviation_hz $deviation_hz message_hz $message_hz \
-            phase 0 first_ns [first_edge_ns $phase $phases] codes $codes out $stream seed [expr {$phase + 1}]]
-        set run_params [dict merge $params [model_params::release $folder $vdd $params $settings]]
-        if {$phase == 0} {
-            puts [model_params::release_report $run_params]
-        }
-        set figures [model_params::run $folder $run_params $settings]
-        if {[dict get $figures model_releases] != 1 || [dict get $figures model_carry_events] != $codes} {
-            error "phase $phase: [dict get $figures model_releases] releases and [dict get $figures model_carry_events] Carry events"
-        }
-        if {[dict get $figures model_preset_tap] != [dict get $run_params release_tap]} {
-            error "phase $phase: the model let go tap [dict get $figures model_preset_tap], not [dict get $run_params release_tap]"
-        }
-        lappend streams $stream
-    }
+    set streams [test_signal $folder $vdd $params codes 1]
 
     # SPECTRA
     # the code stream, and the output of the decimation filter's reference,
@@ -124,6 +110,86 @@ proc model_bench::main {{stop ""}} {
         lappend outputs $output
     }
     puts [exec python3 [file join $root benches lib spectrum.py] decimated {*}$outputs 2>@1]
+}
+
+# The 8 phases of the test signal at 10 MHz, each written as NAME_PHASE.txt
+# in the folder. Returns the streams' paths.
+proc model_bench::test_signal {folder vdd params name report} {
+    variable phases
+    variable codes
+    variable carrier_hz
+    variable deviation_hz
+    variable message_hz
+    set streams {}
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set stream [file join $folder ${name}_$phase.txt]
+        set settings [dict create fin_hz $carrier_hz deviation_hz $deviation_hz message_hz $message_hz \
+            phase 0 first_ns [first_edge_ns $phase $phases] codes $codes out $stream seed [expr {$phase + 1}]]
+        set run_params [dict merge $params [model_params::release $folder $vdd $params $settings]]
+        if {$phase == 0 && $report} {
+            puts [model_params::release_report $run_params]
+        }
+        set figures [model_params::run $folder $run_params $settings]
+        if {[dict get $figures model_releases] != 1 || [dict get $figures model_carry_events] != $codes} {
+            error "phase $phase: [dict get $figures model_releases] releases and [dict get $figures model_carry_events] Carry events"
+        }
+        if {[dict get $figures model_preset_tap] != [dict get $run_params release_tap]} {
+            error "phase $phase: the model let go tap [dict get $figures model_preset_tap], not [dict get $run_params release_tap]"
+        }
+        lappend streams $stream
+    }
+    return $streams
+}
+
+# MISMATCH
+# Standard normal draws from a fixed seed, by Box-Muller on Tcl's own
+# generator, so a seed gives the same draws on every machine.
+proc model_bench::normal_draws {seed count} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed '$seed' is not a positive whole number"
+    }
+    expr {srand($seed)}
+    set draws {}
+    while {[llength $draws] < $count} {
+        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+        set angle [expr {2.0 * acos(-1.0) * rand()}]
+        lappend draws [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+    }
+    return [lrange $draws 0 $count-1]
+}
+
+# The trip points with an offset of each comparator's sigma times one draw
+proc model_bench::drawn_offsets {params sigmas seed} {
+    if {[llength $sigmas] != 3} {
+        error "three sigmas needed, for vlo, vmid and vhi"
+    }
+    foreach sigma $sigmas {
+        if {![string is double -strict $sigma] || $sigma < 0} {
+            error "sigma '$sigma' is not a number of mV at least 0"
+        }
+    }
+    set result [dict create]
+    foreach name {lo mid hi} sigma $sigmas draw [normal_draws $seed 3] {
+        dict set result offset_${name}_mv [expr {[dict get $params offset_${name}_mv] + $sigma * $draw}]
+    }
+    return $result
+}
+
+# Lines "mismatch seed S: ..." with the offsets taken and the worst and
+# median SNR of the 8 phases.
+proc model_bench::mismatch {folder vdd params args} {
+    variable root
+    variable mismatch_seeds
+    foreach seed $mismatch_seeds {
+        set offsets [drawn_offsets $params $args $seed]
+        set streams [test_signal $folder $vdd [dict merge $params $offsets] mismatch_$seed 0]
+        set output [exec python3 [file join $root benches lib spectrum.py] codes {*}$streams 2>@1]
+        if {![regexp -line {^snr_db = (\S+)$} $output -> worst] || ![regexp -line {^snr_median_db = (\S+)$} $output -> median]} {
+            error "no SNR for seed $seed: $output"
+        }
+        puts [format "mismatch seed %d: offsets %.3f %.3f %.3f mV, snr %s dB, median %s dB" $seed \
+            [dict get $offsets offset_lo_mv] [dict get $offsets offset_mid_mv] [dict get $offsets offset_hi_mv] $worst $median]
+    }
 }
 
 # SNR AGAINST CARRIER
@@ -157,11 +223,12 @@ proc model_bench::carriers {folder vdd params} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ni {blocks carriers})} {
-        puts stderr "usage: tclsh model_bench.tcl ?blocks|carriers?"
+    if {!([llength $argv] == 0 || ([llength $argv] == 1 && [lindex $argv 0] in {blocks carriers})
+            || ([llength $argv] == 4 && [lindex $argv 0] eq "mismatch"))} {
+        puts stderr "usage: tclsh model_bench.tcl ?blocks|carriers|mismatch SIGMA_LO SIGMA_MID SIGMA_HI?"
         exit 2
     }
-    if {[catch {model_bench::main {*}$argv} message]} {
+    if {[catch {model_bench::main $argv} message]} {
         puts stderr "model_bench: $message"
         exit 1
     }
