@@ -128,16 +128,21 @@ def model_spectrum(run, out):
 
 def phase_snrs(run, corner):
     with open(os.path.join(folder(run, "model", corner), "command.log")) as stream:
-        return [float(value) for value in re.findall(r"^phase_snr_db = (\S+)$", stream.read(), re.M)]
+        text = stream.read()
+    gain = re.search(r"^loop_gain = (\S+)$", text, re.M)
+    values = [float(value) for value in re.findall(r"^phase_snr_db = (\S+)$", text, re.M)]
+    if gain is None or len(values) != 8:
+        raise SystemExit(f"{corner}: no loop gain or not 8 phases in the model bench's log")
+    return float(gain.group(1)), values
 
 
 def snr(run, out, carrier_log):
     fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
     for index, corner in enumerate(CORNERS):
-        values = phase_snrs(run, corner)
-        axes[0].plot(range(len(values)), values, "o-", color=COLOURS[corner], label=corner)
+        gain, values = phase_snrs(run, corner)
+        axes[0].plot(range(len(values)), values, "o-", color=COLOURS[corner], label=f"{corner}, k {gain:.2f} of nominal")
     axes[0].axhline(80, color="k", linestyle="--", linewidth=0.8)
-    axes[0].set_xlabel("input phase (eighths of a period)")
+    axes[0].set_xlabel("first input edge (eighths of a clock)")
     axes[0].set_ylabel("SNR in 25 kHz (dB)")
     axes[0].set_title("Model, 10 MHz carrier")
     axes[0].legend(fontsize=8)
@@ -150,7 +155,7 @@ def snr(run, out, carrier_log):
                     carriers.setdefault(float(found.group(1)), []).append(float(found.group(3)))
         frequencies = sorted(carriers)
         axes[1].plot([f / 1e6 for f in frequencies], [min(carriers[f]) for f in frequencies], "o-",
-                     label="worst phase")
+                     label="worst of 4 offsets")
         axes[1].plot([f / 1e6 for f in frequencies], [np.median(carriers[f]) for f in frequencies], "s--",
                      label="median")
         axes[1].legend(fontsize=8)

@@ -102,11 +102,12 @@ Longer runs are make targets outside CI, whose results are recorded:
 |---|---|---|
 | `make twin-10mhz` | the 10 MHz loop at tt with `gating` as transistors and as its twin | `doc/twin.md` |
 | `make -j6 loop-sweep` | the loop at 9.5, 10.5 and 10.8 MHz at slow_cold in both forms | `doc/twin.md` |
-| `make -j5 crossings` | each block's shortest bench at three corners beyond the lock's | `doc/crossings.md` |
+| `make -j5 crossings` | each block's shortest bench at three corners beyond the lock's, on the extracted core | `doc/crossings.md` |
 | `make -j8 start-sweep` | the 9 MHz loop with eight input phases at release | `doc/start.md` |
 | `make -j3 restart` | the 10 MHz loop losing lock during an I_n pulse and restarting | `doc/start.md` |
 | `make model-blocks` | the model's parameters alone, from its block runs at each corner | the log |
-| `make snr-carrier` | the model on the test signal at five carriers from 9.2 to 10.8 MHz, four input phases each, at tt | `doc/datasheet.md` |
+| `make snr-carrier` | the model on the test signal at five carriers from 9.2 to 10.8 MHz, four offsets of the first input edge each (0, 2, 4 and 6 eighths of a clock), at tt | `doc/datasheet.md` |
+| `make snr-mismatch` | the model on the test signal at tt with each comparator's offset drawn from its mismatch sigma, three fixed seeds | `doc/datasheet.md` |
 | `make comparator-sweep` | the `comparator` deck at five overdrives from 0.3 to 30 mV on the extracted core at tt | `doc/datasheet.md` |
 | `make plots RUN=FOLDER` | the datasheet's curves from the run folders of a whole `signoff run signoff/groft.toml`, of `make snr-carrier` and of `make comparator-sweep`; needs matplotlib (`python3 -m pip install matplotlib`) | `doc/plots/` |
 | `make layout-png` | the picture of the core's layout below, from the built GDS | `doc/core_layout.png` |
