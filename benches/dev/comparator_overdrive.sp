@@ -18,8 +18,12 @@ XMPM vhi pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XL vhi vmid vlo 0 ladder
 
 * SUMMING NODE
-* Each level is applied just after the previous strobe. Through 1 kOhm, vsum and the input
-* filters of the comparators settle to a few microvolts in the 7 clocks before the next one.
+* Each level is applied just after the previous strobe and settles through 1 kOhm and a
+* transmission gate. The gate opens 2 clocks before the next strobe and closes after it,
+* so vsum floats on the core's capacitance at the strobe, as in the loop, and the three
+* comparators' kicks move it. No node may share a name with a vector of the control
+* block, because after a run the node's waveform takes its place (a node named pass kept
+* the correction loop below from ever ending).
 Vset set 0 pwl(
 + 0 {l1}
 + {tfirst+1.2*tclk} {l1} {tfirst+1.3*tclk} {l2}
@@ -28,7 +32,11 @@ Vset set 0 pwl(
 + {tfirst+3*tgap+1.2*tclk} {l4} {tfirst+3*tgap+1.3*tclk} {l5}
 + {tfirst+4*tgap+1.2*tclk} {l5} {tfirst+4*tgap+1.3*tclk} {l6}
 + {tfirst+5*tgap+1.2*tclk} {l6} {tfirst+5*tgap+1.3*tclk} {l7} )
-Rset set vsum 1k
+Rset set drive 1k
+Vconnect connect 0 pulse({vdd} 0 {tfirst+tgap-2*tclk} 100p 100p {3.1*tclk-100p} {tgap})
+Vconnectb connectb 0 pulse(0 {vdd} {tfirst+tgap-2*tclk} 100p 100p {3.1*tclk-100p} {tgap})
+XTN drive connect vsum 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=12.72u ps=17.36u ; at 4 um vsum took 14 ns to follow at ss, -40 C
+XTP drive connectb vsum vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08p as=5.1p pd=19.08u ps=25.5u
 
 * CLOCK AND STROBE
 * The strobe is high in the second half of every eighth clock, as after a Carry.
@@ -50,7 +58,7 @@ XR1 r1 q1 vdd 0 sg13g2_buf_1
 XR2 r2 q2 vdd 0 sg13g2_buf_1
 XR3 r3 q3 vdd 0 sg13g2_buf_1
 
-.save v(vsum) v(vlo) v(vmid) v(vhi) v(strobe) v(q1) v(q2) v(q3) v(vdd)
+.save v(vsum) v(set) v(connect) v(vlo) v(vmid) v(vhi) v(strobe) v(q1) v(q2) v(q3) v(vdd)
 
 .control
 
@@ -135,6 +143,25 @@ while pass < 3
   let level = level-error
 end
 
+* SETTLING BEFORE EACH FLOAT
+* How far vsum still lies from its level when the gate opens, printed only. The
+* overdrive that counts is the one measured at each strobe on the floating node,
+* which the passes above correct whatever the level did before.
+let settle = vector(6)
+let lag = v(set)-v(vsum)
+let index = 0
+repeat 6
+  let index = index+1
+  set k = $&index
+  let released = 0
+  let behind = 1
+  meas tran released when v(connect)=$&tenth fall=$k
+  let before = released-0.2n
+  meas tran behind find lag at=$&before
+  let settle[index-1] = abs(behind)
+end
+let settle_error_uv = 1e6*vecmax(settle)
+
 * DECISIONS
 * Each crossing must come before the strobe falls. A crossing that is not found leaves
 * its delay at -1, and then no delay is reported.
@@ -163,7 +190,7 @@ end
 
 let vlo_v = taps[0]
 let overdrive_error_uv = 1e6*worst
-print vlo_v overdrive_error_uv
+print vlo_v overdrive_error_uv settle_error_uv
 
 * The delays stand only if every comparator decided in time and saw its overdrive within 50 uV.
 if vecmin(delays) > 0 & worst < 50u
