@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design, V7 from a loop run, V8 and V9 from the first runs on the extracted core, and V10 from the model bench. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it. A second reading of the plan added the cases S1 and S2. The gating twin, which came once the whole loop ran on transistors, was reviewed the same way and added X1 to X5. V1 to V6 came from a review of the first-cut design, V7 from a loop run, V8 and V9 from the first runs on the extracted core, and V10 from the model bench. W1 to W6 are the faults of the second plan review, which read the plan's sections on the drawn core, the model and the rest of the logic. Y1 to Y5 came from the review of the model's landing, and Z1 to Z4 from a reading of the plan revised after it. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +145,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - V10
      - The model bench measured the summing capacitance at 3.02 pF (tt), 3.30 pF (slow_cold) and 2.73 pF (fast_hot): the comparator filters add 0.95 pF to ``vsum``, so k is 0.55 to 0.81 of nominal in place of 0.8 to 1.3.
      - moderate
-     - None yet. The model takes the measured C; the filters stay, since they hold the kickback offset down (``doc/notes/summing_capacitance.md``). The SNR row misses at slow_cold and stands in ``signoff/pending`` (``doc/notes/snr_slow_cold.md``).
+     - As Z1. The filters stay, since they hold the kickback offset down, and the main capacitor was cut so that the whole summing capacitance, filters included, sets k (``doc/notes/summing_capacitance.md``).
      - ``model`` at every corner, and ``make snr-carrier``.
    * - W1
      - The SNR budget quoted a floor while the row judges the worst of 8 input phases, and the behavioural loop already puts slow_cold at 79.9 dB before circuit noise.
      - serious
      - The plan budgets the worst phase and requires every change that moves the SNR to be checked at a second carrier.
-     - ``model`` at every corner prints ``snr_db``, the worst of 8 input phases, and ``snr_median_db``; ``make snr-carrier`` gives the SNR at five carriers from 9.2 to 10.8 MHz, shown in the datasheet. slow_cold misses (75.4 dB in the CI run at 602f72d) and stands in ``signoff/pending`` with the runs so far (``doc/notes/snr_slow_cold.md``).
+     - ``model`` at every corner prints ``snr_db``, the worst of 8 offsets of the first input edge over a clock (Y2), and ``snr_median_db``; ``make snr-carrier`` gives the SNR at five carriers from 9.2 to 10.8 MHz, shown in the datasheet. The row is met at every corner since Z1 (``doc/notes/snr_slow_cold.md``).
    * - W2
      - The CPU budget left out the extracted core and the model inside the loop benches.
      - moderate
@@ -171,9 +171,54 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The model and the transistors need not share their first Carry events, and one differing decision moves the mean code by up to 0.25 code.
      - serious
      - Model noise off in these runs, the measured delays in, the first input edge after release mid-clock, and the preset tap settled (V2).
-     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner. The preset tap still lies a few mV off at release (``preset_tap_shift``), so the codes part after about 11 Carry events while the mean codes agree (``doc/notes/model_first_carry.md``).
+     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner. The model takes the tap at release and its return from a block run (Z4), and the loop benches print the number of first Carry events that the two share (``model_shared_events``).
    * - W6
      - The model's capacitance was never measured.
      - moderate
      - C comes from the ramp of a known current on the core at each corner.
      - ``model`` and the loop benches measure C on the extracted core at their corner (``model_c_pf``), with the filter capacitance and time constant from the same ramp; V10.
+   * - Y1
+     - The comparators' input filters (10 kOhm on 0.3 pF each, three on ``vsum``) are part of the summing capacitance, since their 3 ns time constant is short against the 12 ns clock. The model measured 3.02, 3.30 and 2.73 pF in all, so k was 0.66, 0.55 and 0.81 of nominal at tt, slow_cold and fast_hot, and the SNR 81.3, 75.4 and 83.6 dB.
+     - serious
+     - As Z1.
+     - ``model`` prints ``loop_gain``, k over nominal from its measured C, I_p and taps, at every corner: @LOOPGAIN@.
+   * - Y2
+     - The 8 input phases of the test signal were eighths of the carrier period, which at 10 MHz fall 1.05 clocks apart, so modulo the clock all eight lay within 0.35 clock. The slow_cold figure moved from 75.4 to 86.3 dB with a half-clock shift that no phase tried, and tt gave 78.96 dB over eighths of a clock against 81.31 dB over the carrier-period phases.
+     - serious
+     - The 8 phases move the first input edge by j/8 of a clock period, in the ``model`` bench and in ``make snr-carrier``.
+     - ``model`` at every corner; the tests ``phases-1`` to ``phases-4`` of ``tests/model_params.test`` (the 8 first edges fall on every eighth of the clock, eighths of the carrier period do not, and a wrong phase count fails).
+   * - Y3
+     - The model took the comparators' offsets as zero.
+     - moderate
+     - Each comparator's trip point against its tap comes from a block run on the extracted core at the corner, in the ``model`` bench and in each loop bench that runs the model, and the model takes it.
+     - ``model``, ``loop_9mhz`` and ``loop_11mhz`` print the trip points they used: @TRIPS@.
+   * - Y4
+     - ``bash .ci/run`` in a clean clone took 228 CPU minutes by ``time`` (2629 s on 8 cores), so a 2-core machine would need at least 115 minutes, against CI's 120.
+     - serious
+     - As Z2. The levers (merged-finger extraction, a shorter offset bench, faults on short benches) are not taken yet.
+     - The CI budget in the README, from ``time``; ``loop_run_time`` in ``signoff/pending``.
+   * - Y5
+     - No planted circuit fault moved a figure of the model out of its row: each slip tried was followed alike by the transistors and the model.
+     - moderate
+     - ``fault_circuit_model`` draws the ladder's four units between ``vlo`` and ``vhi`` twice as long, so the taps lie about 200 mV apart and k is about halved.
+     - ``fault_circuit_model``, caught by ``snr``: @FAULT@.
+   * - Z1
+     - With 2 pF in all, k would be about 0.83 of nominal at slow_cold, where the behavioural loop gives about 80 dB over clock offsets, so the row would pass or fail by chance.
+     - serious
+     - The design point moves to the slow corner: the main summing capacitor is four 0.143 pF units (0.57 pF), about 1.6 pF in all at tt with the filters, so k lies between 1.0 at slow_cold and 1.6 at fast_hot. I_p, I_n and Delta are unchanged. This departs from the specification's 2 pF (README, departures).
+     - ``model`` at every corner: @SNR@.
+   * - Z2
+     - The CPU budget rested on spans of run folders on a shared machine, which overstated the cost nearly three times.
+     - moderate
+     - The budget is kept from ``time`` and from each run's own CPU time.
+     - The CI budget in the README.
+   * - Z3
+     - With the main capacitor cut and the taps left at 0.67 pF, the comparators' kicks would move ``vsum`` (three kicks) and a tap (one kick) apart by up to 1.1 mV within a decision, and a bench that drives ``vsum`` through 1 kOhm would not show it.
+     - moderate
+     - Each tap's capacitor is a third of the main summing capacitor (0.19 pF). The ``comparator`` and ``comparator_offset`` benches release ``vsum`` from its source before each strobe, so it floats on its own capacitance as in the loop.
+     - ``comparator`` at every corner and ``comparator_offset`` at tt: @COMP@.
+   * - Z4
+     - With 0.67 pF taps the ladder's slowest mode took 0.85 us at slow_cold, so the preset tap lay 6 to 10 mV off at release, and the model started from the settled tap.
+     - moderate
+     - The smaller taps of Z3 shorten the recovery, and the model takes the tap at release and its recovery (amplitude and time constant) from a block run of the same preset move at the count's timing.
+     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner: @AGREE@.

@@ -200,7 +200,7 @@ if vecmin(delays) > 0 & worst < 50u
   let delay_ns = 1e9*vecmax(delays)
   print delay_vlo_ns delay_vmid_ns delay_vhi_ns delay_ns
 else
-  echo "a comparator missed its decision or its 1 mV overdrive, no delay reported"
+  echo "a comparator missed its decision or its overdrive, no delay reported"
 end
 .endc
 .end

@@ -20,54 +20,53 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME) at commit 602f72d: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors.
-
-That run did not end green. `snr` at slow_cold (75.42 dB) was not in `signoff/pending`, and `comparator` was stopped at its 15-minute limit at every corner, because `make comparator-sweep` and `make snr-carrier` ran on the same machine during the run's first 50 minutes (the bench took 13.1 minutes alone at c836b8a). `snr` now stands in `signoff/pending` with its analysis (`doc/notes/snr_slow_cold.md`), the comparator bench's limit is 30 minutes, and the comparator bench was rerun after the CI run stopped it (below). The whole CI was not run again after these two changes.
+Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME, a read-only copy of shared/ beside it) at commit d4f484c: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors. @VERDICT@
 
 | Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.7093 | 0.8226 | 0.6574 |
-| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.0807 | 0.2477 | 0.1627 |
-| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.0289 | 0.061 | 0.0857 |
-| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | extracted core | 0.037 | 0.016 | 0.134 |
-| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.0629 | 0.1587 | 0.2376 |
-| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | 0.2156 | 0.2896 | 0.2018 |
-| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.0435 | 0.0355 | 0.1314 |
-| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.7951 (rerun) | 1.504 (rerun) | 0.6002 (rerun) |
-| supply_current | `loop_10mhz.idd_ua` | 250 uA | extracted core | 71.6 |  |  |
-| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.02 |  |  |
-| powerdown_current | `powerdown.ipd_ua` | 5 uA | extracted core | 0.4069 | 0.09728 | 1.692 |
+| wake_up | `wake.wake_us` | 2 us (stretch 1 us) | extracted core | 0.6666 | 0.7763 | 0.6474 |
+| ip_on_settle | `ip_pulse.on_error_pct` | 0.5 % | extracted core | 0.0839 | 0.2540 | 0.1635 |
+| ip_off_settle | `ip_pulse.off_residue_pct` | 0.5 % | extracted core | 0.0259 | 0.0526 | 0.0854 |
+| ip_overshoot | `ip_pulse.overshoot_fc` | 1 fC | extracted core | 0.0368 | 0.0157 | 0.1341 |
+| in_on_settle | `in_pulse.on_error_pct` | 0.5 % | extracted core | 0.0625 | 0.1589 | 0.2383 |
+| in_off_settle | `in_pulse.off_residue_pct` | 0.5 % | extracted core | 0.2162 | 0.2895 | 0.2018 |
+| in_overshoot | `in_pulse.overshoot_fc` | 1 fC | extracted core | 0.0436 | 0.0355 | 0.1317 |
+| comparator_delay | `comparator.delay_ns` | 3 ns | extracted core | 0.6609 | 1.1906 | 0.5031 |
+| supply_current | `loop_10mhz.idd_ua` | 250 uA | extracted core | 71.51 |  |  |
+| comparator_offset | `comparator_offset.offset_mv`, sigma of 30 mismatch samples | 6 mV | schematic | 4.48 |  |  |
+| powerdown_current | `powerdown.ipd_ua` | 5 uA | extracted core | 0.4070 | 0.0973 | 1.6921 |
 | loop_typical | `loop_10mhz.code_error` | 0.2 code | extracted core | 0.0062 |  |  |
-| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.0208 | 0.0521 | 0.0208 |
-| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.0114 | 0.0199 | 0.0114 |
-| model_agree_9mhz | `loop_9mhz.model_error` | 0.15 code | extracted core, twin, and model | 0.0312 | 0.0625 | 0.0312 |
+| loop_track_9mhz | `loop_9mhz.code_error` | 0.2 code | extracted core, twin | 0.0208 | 0.0104 | 0.0104 |
+| loop_track_11mhz | `loop_11mhz.code_error` | 0.2 code | extracted core, twin | 0.0114 | 0.0114 | 0.0114 |
+| model_agree_9mhz | `loop_9mhz.model_error` | 0.15 code | extracted core, twin, and model | 0 | 0 | 0 |
 | model_agree_11mhz | `loop_11mhz.model_error` | 0.15 code | extracted core, twin, and model | 0 | 0 | 0 |
-| snr | `model.snr_db` | 80 dB (at least) | model | 81.31 | 75.42 | 83.62 |
-| (median, not a row) | `model.snr_median_db` |  | model | 82.21 | 75.76 | 84.45 |
-| (decimated, not a row) | `model.snr_decimated_db` |  | model and filter reference | 81.61 | 75.66 | 83.84 |
+| snr | `model.snr_db`, worst of 8 offsets of the first input edge | 80 dB (at least) | model | 82.89 | 81.94 | 86.39 |
+| (median, not a row) | `model.snr_median_db` |  | model | 90.00 | 86.10 | 90.20 |
+| (decimated, not a row) | `model.snr_decimated_db` |  | model and filter reference | 83.13 | 82.18 | 86.66 |
+| (loop gain, not a row) | `model.loop_gain`, k over nominal |  | model parameters | 1.255 | 1.044 | 1.538 |
 | twin_edge_mean | `gating.edge_mean_ps` | -20 to 20 ps | schematic, both forms | -4.65 | 4.86 | 1.76 |
 | twin_edge_largest | `gating.edge_largest_ps` | -100 to 100 ps | schematic, both forms | -6.02 | 5.04 | -2.74 |
 | gating_glitches | `gating.glitches` | 0 | schematic | 0 | 0 | 0 |
 | gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
 | logic_bench | `logic_bench.failures` | 0 | RTL around the model, Icarus | 0 | | |
 | logic_reset | `logic_reset.unknown_outputs` | 0 | RTL, Icarus | 0 | | |
-| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | 0 | | |
-| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
-| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
+| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | @FLOWV@ | | |
+| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | @FLOWS@ | | |
+| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | @FLOWF@ | | |
 
-The comparator delays marked "rerun" come from `signoff sim signoff/groft.toml comparator` at 602f72d after the comparator benches of the CI run had stopped, with the bench's limit at 30 minutes (tt and slow_cold side by side while the CI run's last benches still ran, then fast_hot after it ended): all three met, each run took 13 to 15 minutes.
+An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The SNR row is the worst of 8 offsets of the first input edge over one clock; the model's SNR is also given with the median of the 8 and the SNR of the decimation filter's numpy reference on the same code streams, which the filter in logic matches bit for bit. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, `core_in_settle` met at every corner (0.063 to 0.238 %), and `fault_layout` caught.
 
-An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The model's SNR is given with the median of the 8 input phases and the SNR of the decimation filter's numpy reference on the same code streams, which the filter in logic matches bit for bit. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, `core_in_settle` met at every corner (0.063 to 0.238 %), and `fault_layout` caught.
+More figures of the same run, and of runs beside it:
 
-More figures of the same run:
+- The model's parameters at each corner are in the datasheet. The summing capacitance with the comparator filters is 1.58 pF (tt), 1.73 pF (slow_cold) and 1.44 pF (fast_hot), so the loop gain is 1.26, 1.04 and 1.54 of nominal, inside the design band of 1.0 to 1.6 (`doc/notes/summing_capacitance.md`). The trip points that the model took lie 0.30 to 0.81 mV above the taps.
+- Comparator offset sigmas of the three comparators: 3.11 (`vlo`), 4.72 (`vmid`) and 4.48 mV (`vhi`). The row judges the `vhi` comparator's.
+- SNR against carrier at tt (`make snr-carrier` at 67c219a, model, worst of 4 offsets of the first input edge): 91.06 dB at 9.2 MHz, 90.67 at 9.6, 82.89 at 10.0, 89.10 at 10.4 and 91.79 at 10.8 MHz. 10 MHz is the worst carrier.
+- SNR at tt with each comparator's offset drawn from its mismatch sigma (`make snr-mismatch` at d4f484c, three seeds): 85.71, 82.30 and 86.48 dB worst of 8 offsets.
+- Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.00, 1.79 and 3.50 fC/V at tt, slow_cold and fast_hot. The sums, 2.41, 2.42 and 4.18 fC/V, meet the budget of 2e-3 of the summing capacitance per Carry (3.2, 3.5 and 2.9 fC/V) except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
+- `vsum` stays within 0.352 V (9 MHz, fast_hot) and 0.741 V (11 MHz, slow_cold) after release in the loop benches, inside the 0.30 to 0.78 V that the sources are designed for.
+- Planted faults: `fault_logic` (`tests/faults/loop_filter_sign.patch`, the sign of the filter's second term flipped) by `logic_bench`, `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`) by `gating_half_select`, and `fault_circuit_model` (`tests/faults/capacitor_plate_size.patch`, the summing capacitor's plates drawn at their old 18.2 um) by `snr`. @FAULTS@
 
-- The model's parameters at each corner are in the datasheet. The summing capacitance with the comparator filters is 3.02 pF (tt), 3.30 pF (slow_cold) and 2.73 pF (fast_hot), so the loop gain is 0.55 to 0.81 of the planned value (`doc/notes/summing_capacitance.md`).
-- SNR against carrier at tt (`make snr-carrier`, model, worst of 4 input phases): 87.9 dB at 9.2 MHz, 87.7 at 9.6, 81.8 at 10.0, 83.7 at 10.4 and 88.8 at 10.8 MHz. 10 MHz is the worst carrier.
-- Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.01, 1.79 and 3.50 fC/V at tt, slow_cold and fast_hot. The sums, 2.42, 2.42 and 4.19 fC/V, meet the 4 fC/V budget except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
-- `in_off_settle` is met since the third attempt (`doc/notes/in_off_residue.md`): 0.216, 0.290 and 0.202 % in this run, against 0.60, 0.85 and 0.43 % at c836b8a.
-- Planted faults: `fault_logic` (`tests/faults/loop_filter_sign.patch`, the sign of the filter's second term flipped) by `logic_bench`, and `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`) by `gating_half_select`. `fault_circuit_model` is not built (`signoff/pending`).
-
-Corner crossings, the start-phase sweep and the restart on transistors are recorded in `doc/crossings.md` and `doc/start.md`; both were run on the schematic core before it was drawn.
+The corner crossings were run again on the extracted core after the redraw (`doc/crossings.md`): every row was met, and every comparator decides 1 mV in under 2.7 ns at every crossing. The start-phase sweep and the restart on transistors (`doc/start.md`) were run on the schematic core before it was drawn, and were not rerun.
 
 ## Drawn core
 
