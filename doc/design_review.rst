@@ -181,7 +181,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The comparators' input filters (10 kOhm on 0.3 pF each, three on ``vsum``) are part of the summing capacitance, since their 3 ns time constant is short against the 12 ns clock. The model measured 3.02, 3.30 and 2.73 pF in all, so k was 0.66, 0.55 and 0.81 of nominal at tt, slow_cold and fast_hot, and the SNR 81.3, 75.4 and 83.6 dB.
      - serious
      - As Z1.
-     - ``model`` prints ``loop_gain``, k over nominal from its measured C, I_p and taps, at every corner: @LOOPGAIN@.
+     - ``model`` prints ``loop_gain``, k over nominal from its measured C, I_p and taps, at every corner: 1.255 (tt), 1.044 (slow_cold) and 1.538 (fast_hot) in the CI run at d4f484c.
    * - Y2
      - The 8 input phases of the test signal were eighths of the carrier period, which at 10 MHz fall 1.05 clocks apart, so modulo the clock all eight lay within 0.35 clock. The slow_cold figure moved from 75.4 to 86.3 dB with a half-clock shift that no phase tried, and tt gave 78.96 dB over eighths of a clock against 81.31 dB over the carrier-period phases.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The model took the comparators' offsets as zero.
      - moderate
      - Each comparator's trip point against its tap comes from a block run on the extracted core at the corner, in the ``model`` bench and in each loop bench that runs the model, and the model takes it.
-     - ``model``, ``loop_9mhz`` and ``loop_11mhz`` print the trip points they used: @TRIPS@.
+     - ``model``, ``loop_9mhz`` and ``loop_11mhz`` print the trip points they used: 0.30 to 0.81 mV above the taps over the corners in the CI run at d4f484c.
    * - Y4
      - ``bash .ci/run`` in a clean clone took 228 CPU minutes by ``time`` (2629 s on 8 cores), so a 2-core machine would need at least 115 minutes, against CI's 120.
      - serious
@@ -200,13 +200,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - Y5
      - No planted circuit fault moved a figure of the model out of its row: each slip tried was followed alike by the transistors and the model.
      - moderate
-     - ``fault_circuit_model`` draws the ladder's four units between ``vlo`` and ``vhi`` twice as long, so the taps lie about 200 mV apart and k is about halved.
-     - ``fault_circuit_model``, caught by ``snr``: @FAULT@.
+     - ``fault_circuit_model`` draws the four units of the main summing capacitor at their old 18.2 um plates while the schematic has 9.7 um ones, so the extracted core carries about 3 pF in all and k falls to about half its design value.
+     - ``fault_circuit_model``, caught by ``snr`` at every corner in the CI run at d4f484c (76.11 dB at slow_cold to 79.56 dB). The ladder slip with the taps twice as far apart, tried first, stopped the model bench's trip search at slow_cold before any SNR, so it was not kept.
    * - Z1
      - With 2 pF in all, k would be about 0.83 of nominal at slow_cold, where the behavioural loop gives about 80 dB over clock offsets, so the row would pass or fail by chance.
      - serious
      - The design point moves to the slow corner: the main summing capacitor is four 0.143 pF units (0.57 pF), about 1.6 pF in all at tt with the filters, so k lies between 1.0 at slow_cold and 1.6 at fast_hot. I_p, I_n and Delta are unchanged. This departs from the specification's 2 pF (README, departures).
-     - ``model`` at every corner: @SNR@.
+     - ``model`` at every corner: 82.89 dB (tt), 81.94 dB (slow_cold) and 86.39 dB (fast_hot), worst of 8 offsets, in the CI run at d4f484c.
    * - Z2
      - The CPU budget rested on spans of run folders on a shared machine, which overstated the cost nearly three times.
      - moderate
@@ -216,9 +216,9 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - With the main capacitor cut and the taps left at 0.67 pF, the comparators' kicks would move ``vsum`` (three kicks) and a tap (one kick) apart by up to 1.1 mV within a decision, and a bench that drives ``vsum`` through 1 kOhm would not show it.
      - moderate
      - Each tap's capacitor is a third of the main summing capacitor (0.19 pF). The ``comparator`` and ``comparator_offset`` benches release ``vsum`` from its source before each strobe, so it floats on its own capacitance as in the loop.
-     - ``comparator`` at every corner and ``comparator_offset`` at tt: @COMP@.
+     - ``comparator`` at every corner and ``comparator_offset`` at tt: decisions at 1 mV in 0.66, 1.19 and 0.50 ns and an offset sigma of 4.48 mV in the CI run at d4f484c.
    * - Z4
      - With 0.67 pF taps the ladder's slowest mode took 0.85 us at slow_cold, so the preset tap lay 6 to 10 mV off at release, and the model started from the settled tap.
      - moderate
      - The smaller taps of Z3 shorten the recovery, and the model takes the tap at release and its recovery (amplitude and time constant) from a block run of the same preset move at the count's timing.
-     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner: @AGREE@.
+     - ``model_agree_9mhz`` and ``model_agree_11mhz`` at every corner: ``model_error`` 0 at every corner in the CI run at d4f484c, with the tap just after release 3 to 8 mV under its settled value and a return of 53 to 71 ns, both from the block run.

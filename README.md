@@ -20,7 +20,7 @@ Each input edge toggles FF_in and each Carry toggles FF_carry; their XOR turns I
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME, a read-only copy of shared/ beside it) at commit d4f484c: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors. @VERDICT@
+Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME, a read-only copy of shared/ beside it) at commit d4f484c: `signoff run signoff/groft.toml` and `signoff run signoff/core.toml`. The netlist column gives the level: "extracted core" is Magic's capacitance extraction of the drawn core (`layout/core.tcl`) with bias, ladder and `gating` on the schematic; "schematic" is the schematic with junction areas and estimated wire loads; "model" is the real-number model with its parameters from block runs at the same corner on the extracted core. `loop_9mhz` and `loop_11mhz` run `gating`'s sequential cells as a twin (below); every other bench has `gating` as transistors. The run ended green in 5131 s: SIGNOFF PASS for both configurations, with every row of `signoff/groft.toml` met (26 of 26 items) and its three planted faults caught.
 
 | Row | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -50,9 +50,9 @@ Figures from one run of `bash .ci/run` in a fresh clone (8 cores, empty HOME, a 
 | gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
 | logic_bench | `logic_bench.failures` | 0 | RTL around the model, Icarus | 0 | | |
 | logic_reset | `logic_reset.unknown_outputs` | 0 | RTL, Icarus | 0 | | |
-| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | @FLOWV@ | | |
-| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | @FLOWS@ | | |
-| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | @FLOWF@ | | |
+| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | 0 | | |
+| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
+| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
 An empty cell is a corner at which the locked row is not held, because the specification states that row at the typical corner only. The rows from `twin_edge_mean` to `gating_half_select` are the project's own, not the specification's. The SNR row is the worst of 8 offsets of the first input edge over one clock; the model's SNR is also given with the median of the 8 and the SNR of the decimation filter's numpy reference on the same code streams, which the filter in logic matches bit for bit. `signoff/core.toml` gave SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, `core_in_settle` met at every corner (0.063 to 0.238 %), and `fault_layout` caught.
 
@@ -64,7 +64,7 @@ More figures of the same run, and of runs beside it:
 - SNR at tt with each comparator's offset drawn from its mismatch sigma (`make snr-mismatch` at d4f484c, three seeds): 85.71, 82.30 and 86.48 dB worst of 8 offsets.
 - Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.00, 1.79 and 3.50 fC/V at tt, slow_cold and fast_hot. The sums, 2.41, 2.42 and 4.18 fC/V, meet the budget of 2e-3 of the summing capacitance per Carry (3.2, 3.5 and 2.9 fC/V) except at fast_hot, which stands in `signoff/pending` (`leak_budget`).
 - `vsum` stays within 0.352 V (9 MHz, fast_hot) and 0.741 V (11 MHz, slow_cold) after release in the loop benches, inside the 0.30 to 0.78 V that the sources are designed for.
-- Planted faults: `fault_logic` (`tests/faults/loop_filter_sign.patch`, the sign of the filter's second term flipped) by `logic_bench`, `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`) by `gating_half_select`, and `fault_circuit_model` (`tests/faults/capacitor_plate_size.patch`, the summing capacitor's plates drawn at their old 18.2 um) by `snr`. @FAULTS@
+- Planted faults: `fault_logic` (`tests/faults/loop_filter_sign.patch`, the sign of the filter's second term flipped) by `logic_bench`, `fault_circuit` (`tests/faults/dn_a_wrong_hold.patch`) by `gating_half_select`, and `fault_circuit_model` (`tests/faults/capacitor_plate_size.patch`, the summing capacitor's plates drawn at their old 18.2 um) by `snr`. The last moved `snr` out of its row at every corner, from 76.11 dB (slow_cold) to 79.56 dB.
 
 The corner crossings were run again on the extracted core after the redraw (`doc/crossings.md`): every row was met, and every comparator decides 1 mV in under 2.7 ns at every crossing. The start-phase sweep and the restart on transistors (`doc/start.md`) were run on the schematic core before it was drawn, and were not rerun.
 
@@ -115,30 +115,29 @@ Longer runs are make targets outside CI, whose results are recorded:
 
 ## CI budget
 
-The budget below comes from the run folders of the 8-core run of `.ci/run` at 602f72d, in a fresh clone with an empty HOME. Each time is one bench's runs, each on one core, from the first to the last file of its run folder; every ngspice run holds one thread. For the first 50 minutes of that run the machine also carried `make comparator-sweep` (five comparator decks) and `make snr-carrier`, so the times of the benches that ran then are longer than alone (`comparator` took 13.1 minutes at tt alone at c836b8a and was stopped at its 15-minute limit here at every corner).
+The whole of `.ci/run` at d4f484c, in a fresh clone on 8 cores with an empty HOME, took 5131 s of wall time, and `time` gave 386.5 minutes of user CPU and 1.2 of system. For its first 35 minutes the machine also carried `make snr-carrier` and `make snr-mismatch` (one run each), and for 11 minutes near its end `make comparator-sweep` (five runs). These are not in the CPU figure, but they slowed the run's own processes. The table gives each bench's span in that run's folders, from the first to the last file of each run, summed over its runs. Spans on a loaded machine overstate the CPU time, so they only rank the benches; their sum, with the builds and `make test`, is about 400 minutes against the 386.5 measured.
 
-| Bench | Runs | Minutes in CI | Longest run | Minutes at c836b8a |
-|---|---|---|---|---|
-| `loop_10mhz` (every cell as transistors, tt) | 1 | 69.6 | 69.6 | 50.5 |
-| `loop_9mhz` (twin, delay run, model's block runs and the model) | 3 | 108.1 | 36.1 | 61.1 |
-| `loop_11mhz` (the same) | 3 | 97.0 | 32.8 | 56.3 |
-| `model` (block runs, wake deck, 8 phases of 2^17 Carry events) | 3 | 60.2 | 20.5 | |
-| `comparator_offset` | 30 | 82.7 | 4.7 | 40.4 |
-| `comparator` | 3 | stopped at 15 each | | 38.0 |
-| `in_pulse`, `ip_pulse`, `wake` | 9 | 96.1 | 18.7 | 51.2 |
-| `flow` (stock OpenROAD flow, which ran on one core here) | 1 | 38.4 | 38.4 | |
-| `gating` | 3 | 27.8 | 9.9 | 16.4 |
-| `powerdown` | 3 | 8.9 | 3.0 | 5.5 |
-| `source_match` | 30 | 6.2 | 0.3 | 4.3 |
-| `logic_bench`, `logic_reset` | 2 | 0.4 | 0.3 | |
+| Bench | Runs | Span in CI, minutes | Longest run |
+|---|---|---|---|
+| `loop_9mhz` (twin, delay run, the model's block runs, trip search and preset run, and the model) | 3 | 61.6 | 20.7 |
+| `loop_11mhz` (the same) | 3 | 56.5 | 19.1 |
+| `comparator_offset` | 30 | 44.4 | 2.4 |
+| `loop_10mhz` (every cell as transistors, tt) | 1 | 38.3 | 38.3 |
+| `comparator` | 3 | 36.4 | 14.4 |
+| `model` (block runs, wake deck, 8 offsets of 2^17 Carry events) | 3 | 35.3 | 12.4 |
+| `fault_circuit_model` (`model` at every corner on the patched layout) | 3 | 32.4 | 11.3 |
+| `in_pulse`, `ip_pulse`, `wake` | 9 | 42.6 | 8.1 |
+| `flow` (stock OpenROAD flow, one core) | 1 | 21.4 | 21.4 |
+| `gating`, and its rerun for `fault_circuit` | 6 | 23.8 | 4.6 |
+| `powerdown`, `source_match`, `logic_bench`, `logic_reset` | 36 | 8.3 | 1.8 |
 
-| Machine | Wall time of `.ci/run` | Aim |
-|---|---|---|
-| 8 cores, commit 602f72d, with other runs beside it | 6977 s (116 minutes) | 30 minutes |
-| 2 cores (`taskset -c 0,1`), estimated from the sum of the bench times | over 200 minutes | under 120 minutes |
-| 8 cores, commit c836b8a | 4650 s (78 minutes) | 30 minutes |
+| Machine | Wall time of `.ci/run` | CPU by `time` | Aim |
+|---|---|---|---|
+| 8 cores, commit d4f484c, with other runs beside it for part of the time | 5131 s (86 minutes) | 386.5 minutes | 30 minutes, and 190 CPU minutes |
+| 8 cores, commit b0b048e (the design review's run) | 2629 s (44 minutes) | 228 minutes | |
+| 2 cores (`taskset -c 0,1`), not run | at least 194 minutes from the CPU figure | | under 100 minutes |
 
-The extracted core doubled the cost at c836b8a, and the model's block runs and its 8 phases of the test signal added about 100 CPU minutes (`model` and the model parts of the loop benches), the flow 20 to 30 minutes on 2 cores, and `make test` 9 minutes. On 8 cores `loop_10mhz` still sets the wall time. On 2 cores the sum sets it, which is far over CI's 120-minute limit; this stands in `signoff/pending` (`loop_run_time`). The extraction with each device's fingers merged ran `in_pulse` 2.5 times as fast, but it moved I_n's residue (`doc/notes/core_extraction.md`); with the third fix of that residue it would be worth another look.
+The run added about 160 CPU minutes to the 228 of b0b048e. The new fault reruns the model bench at every corner (about 32 minutes). The trip search and the preset run add about 2 minutes to each of the 9 runs that measure the model's parameters. `comparator_offset` now strobes every 4 clocks with `vsum` let float, in transients of 124 ns in place of 96 ns, and the `comparator` deck floats `vsum` too. The rest is not yet accounted for, since the load beside the run slowed every process; a run alone on the machine must separate it. In `signoff run signoff/groft.toml` the spec benches took 3410 s and the fault reruns 1273 s after them, and the flow started late and ran on one core, so the wall time is set by that order as much as by `loop_10mhz`. On 2 cores CI would not finish in 120 minutes, which stands in `signoff/pending` (`loop_run_time`).
 
 ## Departures from the architecture
 

@@ -85,9 +85,9 @@ The figures come from the CI run at commit d4f484c (`bash .ci/run` in a fresh cl
 | gating_half_select | `gating.in_other_max_v` | 0.12 V | schematic | 0.00002 | 0.00001 | 0.00005 |
 | logic_bench | `logic_bench.failures` | 0 | RTL around the model, Icarus | 0 | | |
 | logic_reset | `logic_reset.unknown_outputs` | 0 | RTL, Icarus | 0 | | |
-| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | @FLOWV@ | | |
-| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | @FLOWS@ | | |
-| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | @FLOWF@ | | |
+| flow_violations | `flow.route_violations` | 0 | stock OpenROAD flow | 0 | | |
+| flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
+| flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
 The comparator offset sigmas of the three comparators are 3.11 mV (`vlo`), 4.72 mV (`vmid`) and 4.48 mV (`vhi`). Each comparator decides 1 mV within these times on the extracted core (`comparator`):
 
