@@ -59,7 +59,7 @@ An empty cell is a corner at which the locked row is not held, because the speci
 More figures of the same run, and of runs beside it:
 
 - The model's parameters at each corner are in the datasheet. The summing capacitance with the comparator filters is 1.58 pF (tt), 1.73 pF (slow_cold) and 1.44 pF (fast_hot), so the loop gain is 1.26, 1.04 and 1.54 of nominal, inside the design band of 1.0 to 1.6 (`doc/notes/summing_capacitance.md`). The trip points that the model took lie 0.30 to 0.81 mV above the taps.
-- Comparator offset sigmas of the three comparators: 3.11 (`vlo`), 4.72 (`vmid`) and 4.48 mV (`vhi`). The row judges the `vhi` comparator's.
+- Comparator offset sigmas of the three comparators: 3.11 (`vlo`), 4.72 (`vmid`) and 4.48 mV (`vhi`). Each is the sigma of 30 mismatch samples, so it stands for about 0.80 to 1.34 times its value (the 95 % interval of chi-square with 29 degrees of freedom), which gives 2.5 to 4.2, 3.8 to 6.3 and 3.6 to 6.0 mV. The row judges the `vhi` comparator's.
 - SNR against carrier at tt (`make snr-carrier` at 67c219a, model, worst of 4 offsets of the first input edge): 91.06 dB at 9.2 MHz, 90.67 at 9.6, 82.89 at 10.0, 89.10 at 10.4 and 91.79 at 10.8 MHz. 10 MHz is the worst carrier.
 - SNR at tt with each comparator's offset drawn from its mismatch sigma (`make snr-mismatch` at d4f484c, three seeds): 85.71, 82.30 and 86.48 dB worst of 8 offsets.
 - Leak (V4), slope of each source's packet charge between `vsum` 0.30 and 0.78 V, restoring sense positive: I_p 0.41, 0.63 and 0.69 fC/V, I_n (worse half) 2.00, 1.79 and 3.50 fC/V at tt, slow_cold and fast_hot. The sums, 2.41, 2.42 and 4.18 fC/V, meet the budget of 2e-3 of the summing capacitance per Carry (3.2, 3.5 and 2.9 fC/V) except at fast_hot, which stands in `signoff/pending` (`leak_budget`).

@@ -89,7 +89,7 @@ The figures come from the CI run at commit d4f484c (`bash .ci/run` in a fresh cl
 | flow_slack_slow | `flow.slack_slow_ns` | 0 ns (at least) | stock OpenROAD flow, slow | 0.305 | | |
 | flow_slack_fast | `flow.slack_fast_ns` | 0 ns (at least) | stock OpenROAD flow, fast | 0.0978 | | |
 
-The comparator offset sigmas of the three comparators are 3.11 mV (`vlo`), 4.72 mV (`vmid`) and 4.48 mV (`vhi`). Each comparator decides 1 mV within these times on the extracted core (`comparator`):
+The comparator offset sigmas of the three comparators are 3.11 mV (`vlo`), 4.72 mV (`vmid`) and 4.48 mV (`vhi`). Each is the sigma of 30 mismatch samples, so it stands for about 0.80 to 1.34 times its value (the 95 % interval of chi-square with 29 degrees of freedom). The intervals are 2.5 to 4.2 mV (`vlo`), 3.8 to 6.3 mV (`vmid`) and 3.6 to 6.0 mV (`vhi`). Each comparator decides 1 mV within these times on the extracted core (`comparator`):
 
 | Comparator | tt | slow_cold | fast_hot |
 |---|---|---|---|
